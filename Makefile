@@ -5,21 +5,31 @@ export PDK := ihp-sg13g2
 export TMPDIR := /tmp
 
 BUILD := build
+VENV := $(BUILD)/venv
+PYTHON := $(VENV)/bin/python
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlists seq stage unit check test frozen-without-dc ota-op clean
+.PHONY: all venv netlists seq layout rules stage unit check test frozen-without-dc ota-op crossings clean
 
-all: netlists seq
+all: venv netlists seq layout
+
+# Python packages live in a venv, since the system python3 refuses pip
+venv: $(VENV)/ready
+
+$(VENV)/ready:
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest klayout
+	touch $@
 
 netlists: $(NETLISTS)
 
 # Each netlist keeps the cell's own subcircuit only, since its children come from their own files.
-$(BUILD)/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc
+$(BUILD)/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) xschem/xschemrc | venv
 	@mkdir -p $(BUILD)/xschem/$* $(HOME)/.xschem
 	$(XSCHEM) -o $(BUILD)/xschem/$* $< > $(BUILD)/xschem/$*/xschem.log 2>&1
-	python3 scripts/own_subckt.py $* $(BUILD)/xschem/$*/$*.spice > $@
+	$(PYTHON) scripts/own_subckt.py $* $(BUILD)/xschem/$*/$*.spice > $@
 
 # Sequencer, synthesised to the kit's standard cells and typed out as SPICE
 STDCELL := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell
@@ -30,15 +40,28 @@ $(BUILD)/seq/sagwake_seq.v: rtl/sagwake_seq.sv scripts/synth_seq.ys
 	cp $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib $(BUILD)/seq/typ.lib
 	yosys -q -s scripts/synth_seq.ys -l $(BUILD)/seq/yosys.log > /dev/null
 
-$(BUILD)/seq/sagwake_seq.spice: $(BUILD)/seq/sagwake_seq.v scripts/seq_spice.py
-	python3 scripts/seq_spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@
+$(BUILD)/seq/sagwake_seq.spice: $(BUILD)/seq/sagwake_seq.v scripts/seq_spice.py | venv
+	$(PYTHON) scripts/seq_spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@
+
+# Drawn core, GDS in build/ only
+DRAWN := sagwake_ota sagwake_cmfb
+GDS := $(DRAWN:%=$(BUILD)/gds/%.gds)
+layout: $(GDS)
+
+$(BUILD)/gds/%.gds: layout/%.py
+	@mkdir -p $(BUILD)/gds
+	klayout -b -r $< > $(BUILD)/gds/$*.log 2>&1 || { cat $(BUILD)/gds/$*.log; exit 1; }
+
+# LU.b and the wide-metal spaces, measured by the project's own script
+rules: layout venv
+	$(PYTHON) scripts/layout_rules.py $(GDS)
 
 # Main job: the whole stage at the typical corner
 stage: all
 	signoff sim signoff/sagwake.toml stage --corner tt
 
-unit:
-	python3 -m pytest -q tests
+unit: venv
+	$(PYTHON) -m pytest -q tests
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -46,7 +69,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 check: all
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-test: unit check
+test: unit rules check
 
 # OTA operating-point table at tt, for the OTA note
 ota-op: all

@@ -47,7 +47,7 @@ ca_loadn a_outn 0 1p
 ehigh high_src 0 a_vddd_src 0 0
 rhigh high_src high 50
 xnetwork_b vdda 0 vcm vcm b_vgp b_vgn b_outp b_outn vcm 0 high 0 high high 0 sagwake_network
-xota_b vdda 0 b_vgp b_vgn b_otap b_otan b_vbp b_vbpc b_vbnc b_vbn b_vcmfb sagwake_ota
+xota_b vdda 0 b_vgp b_vgn b_otap b_otan b_vbp b_vbpc b_vbnc b_vcmfb sagwake_ota
 xcmfb_b vdda 0 b_outp b_outn b_vcmfb vcm b_vbn 0 high high 0 0 sagwake_cmfb
 xbias_b vdda 0 high 0 b_vbp b_vbpc b_vbnc b_vbn sagwake_bias
 cb_loadp b_outp 0 1p

@@ -15,7 +15,7 @@ foreach device xmt xmtc xm1 xm2 xm3 xm4 xm5 xm6 xmb1n xmb2n xmb3n xmb1p xmb2p xm
   echo "{$device}_vds = $&vds"
   echo "{$device}_vdsat = $&vdsat"
 end
-foreach device xm7 xm8 xm9 xm10 xm11 xm12 xmb4n xmb5n xmb4p xmb5p xmb6 xmb7
+foreach device xm7 xm8 xm9 xm11 xmb4n xmb5n xmb4p xmb5p xmb6 xmb7
   let id_ua = abs(@n.xota_b.{$device}.nsg13_lv_nmos[ids])*1e6
   let vds = abs(@n.xota_b.{$device}.nsg13_lv_nmos[vds])
   let vdsat = abs(@n.xota_b.{$device}.nsg13_lv_nmos[vdss])

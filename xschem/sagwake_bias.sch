@@ -90,26 +90,26 @@ C {sg13g2_pr/rppd.sym} 1500 260 0 0 {name=R2 w=0.5e-6 l=70e-6 model=rppd body=vs
 T {Iu R2 under M10, 36.1 kohm} 1480 310 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1500 230 0 0 {name=l49 sig_type=std_logic lab=nc}
 C {lab_pin.sym} 1500 290 0 0 {name=l50 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1760 260 0 0 {name=M11 l=1u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {4 units, 20 uA at tt for the wake-up load} 1740 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1760 260 0 0 {name=M11 l=1u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {8 units, 40 uA at tt, for the sink-gate precharge load and replica matching} 1740 310 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1780 290 0 1 {name=l51 sig_type=std_logic lab=d11}
 C {lab_pin.sym} 1740 260 0 0 {name=l52 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1780 230 0 1 {name=l53 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1780 260 0 1 {name=l54 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2020 260 0 0 {name=M12 l=0.5u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {vbn branch cascode, 4 units} 2000 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2020 260 0 0 {name=M12 l=0.5u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {vbn branch cascode, 8 units} 2000 310 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2040 290 0 1 {name=l55 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 2000 260 0 0 {name=l56 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 2040 230 0 1 {name=l57 sig_type=std_logic lab=d11}
 C {lab_pin.sym} 2040 260 0 1 {name=l58 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 520 0 0 {name=M13 l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {replica cascode on vbnc, 4 units} 180 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 520 0 0 {name=M13 l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {replica cascode on vbnc, 8 units} 180 570 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 490 0 1 {name=l59 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 180 520 0 0 {name=l60 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 220 550 0 1 {name=l61 sig_type=std_logic lab=fold}
 C {lab_pin.sym} 220 520 0 1 {name=l62 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 520 0 0 {name=M14 l=2u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {replica sink, 10 um fingers as in the OTA} 440 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 520 0 0 {name=M14 l=2u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {replica sink, 10 um fingers as in the OTA, 160 um2 for matching} 440 570 0 0 0.2 0.2 {}
 C {lab_pin.sym} 480 490 0 1 {name=l63 sig_type=std_logic lab=fold}
 C {lab_pin.sym} 440 520 0 0 {name=l64 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 480 550 0 1 {name=l65 sig_type=std_logic lab=vss}
@@ -200,4 +200,3 @@ C {capa.sym} 460 1040 0 0 {name=C5 m=1 value=10f footprint=1206 device="wire loa
 T {vbn wire load estimate} 440 1090 0 0 0.2 0.2 {}
 C {lab_pin.sym} 460 1010 0 0 {name=l119 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 460 1070 0 0 {name=l120 sig_type=std_logic lab=vss}
-T {typed out by xschem/bias_sheet.py} -200 -100 0 0 0.2 0.2 {}

@@ -37,4 +37,3 @@ T {vbnc} 115 -86 0 1 0.15 0.15 {}
 L 7 140 -60 120 -60 {}
 B 5 137.5 -62.5 142.5 -57.5 {name=vbn dir=out}
 T {vbn} 115 -66 0 1 0.15 0.15 {}
-T {typed out by xschem/bias_sheet.py} -120 -30 0 0 0.15 0.15 {}

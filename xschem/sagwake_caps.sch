@@ -167,4 +167,4 @@ T {X D C B A X} 100 990 0 0 0.2 0.2 {}
 T {X B A D C X} 100 1020 0 0 0.2 0.2 {}
 T {X C D A B X} 100 1050 0 0 0.2 0.2 {}
 T {X X X X X X} 100 1080 0 0 0.2 0.2 {}
-T {typed out by xschem/switch_sheets.py} -300 -200 0 0 0.2 0.2 {}
+T {typed out by xschem/caps_sheet.py} -300 -200 0 0 0.2 0.2 {}

@@ -49,4 +49,3 @@ T {p2b} 115 -46 0 1 0.15 0.15 {}
 L 7 140 -20 120 -20 {}
 B 5 137.5 -22.5 142.5 -17.5 {name=pre dir=in}
 T {pre} 115 -26 0 1 0.15 0.15 {}
-T {typed out by xschem/ota_sheets.py} -120 30 0 0 0.15 0.15 {}

@@ -32,7 +32,6 @@ C {lab_pin.sym} 60 -620 0 0 {name=l23 lab=outn}
 C {lab_pin.sym} 340 -720 0 1 {name=l24 lab=vbp}
 C {lab_pin.sym} 340 -700 0 1 {name=l25 lab=vbpc}
 C {lab_pin.sym} 340 -680 0 1 {name=l26 lab=vbnc}
-C {lab_pin.sym} 340 -660 0 1 {name=l27 lab=vbn}
 C {lab_pin.sym} 340 -640 0 1 {name=l28 lab=vcmfb}
 T {CMFB} 600 -860 0 0 0.2 0.2 {}
 C {sagwake_cmfb.sym} 800 -600 0 0 {name=xcmfb}
@@ -48,4 +47,3 @@ C {lab_pin.sym} 940 -680 0 1 {name=l37 lab=p1b}
 C {lab_pin.sym} 940 -660 0 1 {name=l38 lab=p2}
 C {lab_pin.sym} 940 -640 0 1 {name=l39 lab=p2b}
 C {lab_pin.sym} 940 -620 0 1 {name=l40 lab=pre}
-T {typed out by xschem/ota_sheets.py} -400 -900 0 0 0.2 0.2 {}

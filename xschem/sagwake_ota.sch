@@ -13,7 +13,6 @@ C {opin.sym} -400 -650 0 0 {name=p6 lab=outn}
 C {ipin.sym} -400 -620 0 0 {name=p7 lab=vbp}
 C {ipin.sym} -400 -590 0 0 {name=p8 lab=vbpc}
 C {ipin.sym} -400 -560 0 0 {name=p9 lab=vbnc}
-C {ipin.sym} -400 -530 0 0 {name=p10 lab=vbn}
 C {ipin.sym} -400 -500 0 0 {name=p11 lab=vcmfb}
 T {PORTS} -400 -860 0 0 0.2 0.2 {}
 T {TAIL AND INPUT PAIR} 0 -860 0 0 0.2 0.2 {}
@@ -79,30 +78,18 @@ C {lab_pin.sym} 1180 -500 0 0 {name=l49 lab=boostp}
 C {lab_pin.sym} 1220 -470 0 1 {name=l50 lab=foldp}
 C {lab_pin.sym} 1220 -500 0 1 {name=l51 lab=vss}
 T {matches M7} 1180 -450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -350 0 0 {name=M9 l=2u w=90u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -350 0 0 {name=M9 l=2u w=130u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 -380 0 1 {name=l52 lab=foldn}
-C {lab_pin.sym} 680 -350 0 0 {name=l53 lab=vbn}
+C {lab_pin.sym} 680 -350 0 0 {name=l53 lab=vcmfb}
 C {lab_pin.sym} 720 -320 0 1 {name=l54 lab=vss}
 C {lab_pin.sym} 720 -350 0 1 {name=l55 lab=vss}
-T {fixed sink, 9 units, L 2 um} 680 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -350 0 0 {name=M10 l=2u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 -380 0 1 {name=l56 lab=foldn}
-C {lab_pin.sym} 880 -350 0 0 {name=l57 lab=vcmfb}
-C {lab_pin.sym} 920 -320 0 1 {name=l58 lab=vss}
-C {lab_pin.sym} 920 -350 0 1 {name=l59 lab=vss}
-T {CMFB sink, 4 of 13 units} 880 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -350 0 0 {name=M11 l=2u w=90u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sink, 13 units, L 2 um, all on vcmfb} 680 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -350 0 0 {name=M11 l=2u w=130u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 -380 0 1 {name=l60 lab=foldp}
-C {lab_pin.sym} 1080 -350 0 0 {name=l61 lab=vbn}
+C {lab_pin.sym} 1080 -350 0 0 {name=l61 lab=vcmfb}
 C {lab_pin.sym} 1120 -320 0 1 {name=l62 lab=vss}
 C {lab_pin.sym} 1120 -350 0 1 {name=l63 lab=vss}
 T {matches M9} 1080 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -350 0 0 {name=M12 l=2u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1320 -380 0 1 {name=l64 lab=foldp}
-C {lab_pin.sym} 1280 -350 0 0 {name=l65 lab=vcmfb}
-C {lab_pin.sym} 1320 -320 0 1 {name=l66 lab=vss}
-C {lab_pin.sym} 1320 -350 0 1 {name=l67 lab=vss}
-T {matches M10} 1280 -300 0 0 0.2 0.2 {}
 T {CASCODE BOOST} 1600 -575 0 0 0.2 0.2 {}
 T {each boost amplifier holds its folding node at fref} 1600 -555 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -500 0 0 {name=MB1n l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -191,25 +178,3 @@ C {lab_pin.sym} 2380 -250 0 0 {name=l121 lab=frgate}
 C {lab_pin.sym} 2420 -220 0 1 {name=l122 lab=vss}
 C {lab_pin.sym} 2420 -250 0 1 {name=l123 lab=vss}
 T {sink unit, sets fref} 2380 -200 0 0 0.2 0.2 {}
-T {WIRE LOADS} 2600 -860 0 0 0.2 0.2 {}
-C {capa.sym} 2600 -750 0 0 {name=C1 m=1 value=10f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2600 -780 0 1 {name=l124 lab=outp}
-C {lab_pin.sym} 2600 -720 0 1 {name=l125 lab=vss}
-T {outp wire estimate} 2580 -700 0 0 0.2 0.2 {}
-C {capa.sym} 2750 -750 0 0 {name=C2 m=1 value=10f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2750 -780 0 1 {name=l126 lab=outn}
-C {lab_pin.sym} 2750 -720 0 1 {name=l127 lab=vss}
-T {outn wire estimate} 2730 -700 0 0 0.2 0.2 {}
-C {capa.sym} 2900 -750 0 0 {name=C3 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2900 -780 0 1 {name=l128 lab=foldp}
-C {lab_pin.sym} 2900 -720 0 1 {name=l129 lab=vss}
-T {foldp wire estimate} 2880 -700 0 0 0.2 0.2 {}
-C {capa.sym} 3050 -750 0 0 {name=C4 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 3050 -780 0 1 {name=l130 lab=foldn}
-C {lab_pin.sym} 3050 -720 0 1 {name=l131 lab=vss}
-T {foldn wire estimate} 3030 -700 0 0 0.2 0.2 {}
-C {capa.sym} 3200 -750 0 0 {name=C5 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 3200 -780 0 1 {name=l132 lab=tail}
-C {lab_pin.sym} 3200 -720 0 1 {name=l133 lab=vss}
-T {tail wire estimate} 3180 -700 0 0 0.2 0.2 {}
-T {typed out by xschem/ota_sheets.py} -400 -900 0 0 0.2 0.2 {}

@@ -40,10 +40,6 @@ T {vbpc} 115 -106 0 1 0.15 0.15 {}
 L 7 140 -80 120 -80 {}
 B 5 137.5 -82.5 142.5 -77.5 {name=vbnc dir=in}
 T {vbnc} 115 -86 0 1 0.15 0.15 {}
-L 7 140 -60 120 -60 {}
-B 5 137.5 -62.5 142.5 -57.5 {name=vbn dir=in}
-T {vbn} 115 -66 0 1 0.15 0.15 {}
 L 7 140 -40 120 -40 {}
 B 5 137.5 -42.5 142.5 -37.5 {name=vcmfb dir=in}
 T {vcmfb} 115 -46 0 1 0.15 0.15 {}
-T {typed out by xschem/ota_sheets.py} -120 30 0 0 0.15 0.15 {}

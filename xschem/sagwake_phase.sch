@@ -408,4 +408,3 @@ C {capa.sym} 500 1300 0 0 {name=C15 m=1 value=10f footprint=1206 device="ceramic
 C {lab_pin.sym} 500 1270 0 0 {name=l255 lab=p2b}
 C {lab_pin.sym} 500 1330 0 0 {name=l256 lab=vss}
 T {wire estimate} 480 1350 0 0 0.2 0.2 {}
-T {typed out by xschem/switch_sheets.py} -400 -280 0 0 0.2 0.2 {}

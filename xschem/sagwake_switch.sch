@@ -24,4 +24,3 @@ C {lab_pin.sym} 220 0 0 1 {name=l8 lab=vdda}
 T {6 um fingers, lower threshold} 180 50 0 0 0.2 0.2 {}
 T {NMOS kept as one wide finger, since narrow NMOS fingers have a higher threshold in this kit} -60 80 0 0 0.2 0.2 {}
 T {PMOS split into 6u fingers, since one wide PMOS finger has a higher threshold} -60 100 0 0 0.2 0.2 {}
-T {typed out by xschem/switch_sheets.py} -300 -200 0 0 0.2 0.2 {}

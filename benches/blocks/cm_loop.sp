@@ -17,7 +17,7 @@ xbias vdda 0 pwr_en pwr_enb vbp vbpc vbnc vbn sagwake_bias
 * OTA, INPUTS NEAR VSS
 rgp vgp 0 100
 rgn vgn 0 100
-xota vdda 0 vgp vgn outp outn vbp vbpc vbnc vbn vcmfb sagwake_ota
+xota vdda 0 vgp vgn outp outn vbp vbpc vbnc vcmfb sagwake_ota
 
 * AMPLIFY-PHASE LOAD
 * Cc and Cs of sagwake_cmfb in parallel from each output onto the return node, and the rest
