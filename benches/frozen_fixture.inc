@@ -1,10 +1,11 @@
-* Frozen amplify-phase fixture for the ota_ac, loop and noise testbenches.
+* Frozen amplify-phase fixture for the ota_ac, loop, noise and boost_loop testbenches.
 * Copy a is the real stage, clocked, whose transient gives the operating point. Copy b is the
 * same stage held in phase 2 and built from its leaf cells, so that the OTA outputs can take
-* the loop probes. Copy b's floating nodes get their DC from copy a through 1 GH inductors,
-* which are open at every frequency of interest. Copy b stays unpowered through the transient,
-* because the inductors would otherwise carry whatever current its first operating point gave
-* them, and is switched on by the control section afterwards.
+* the loop probes, and the deck that includes it places copy b's OTA (xota_b). Copy b's
+* floating nodes get their DC from copy a through 1 GH inductors, which are open at every
+* frequency of interest. Copy b stays unpowered through the transient, because the inductors
+* would otherwise carry whatever current its first operating point gave them, and is switched
+* on by the control section afterwards.
 .include $ROOT/spice/sagwake.spice
 .include $ROOT/build/xschem/sagwake_core.spice
 
@@ -47,7 +48,6 @@ ca_loadn a_outn 0 1p
 ehigh high_src 0 a_vddd_src 0 0
 rhigh high_src high 50
 xnetwork_b vdda 0 vcm vcm b_vgp b_vgn b_outp b_outn vcm 0 high 0 high high 0 sagwake_network
-xota_b vdda 0 b_vgp b_vgn b_otap b_otan b_vbp b_vbpc b_vbnc b_vcmfb sagwake_ota
 xcmfb_b vdda 0 b_outp b_outn b_vcmfb vcm b_vbn 0 high high 0 0 sagwake_cmfb
 xbias_b vdda 0 high 0 b_vbp b_vbpc b_vbnc b_vbn sagwake_bias
 cb_loadp b_outp 0 1p

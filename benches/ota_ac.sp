@@ -1,5 +1,6 @@
 * sagwake OTA open-loop gain testbench, amplify-phase operating point
 .include $ROOT/benches/frozen_fixture.inc
+xota_b vdda 0 b_vgp b_vgn b_otap b_otan b_vbp b_vbpc b_vbnc b_vcmfb sagwake_ota
 
 * differential test current into the OTA inputs
 itest_p 0 b_vgp dc 0 ac 0

@@ -1,5 +1,6 @@
 * sagwake OTA operating point in the amplify phase, for the OTA note (run with --schematic)
 .include $ROOT/benches/frozen_fixture.inc
+xota_b vdda 0 b_vgp b_vgn b_otap b_otan b_vbp b_vbpc b_vbnc b_vcmfb sagwake_ota
 
 .control
 save v(a_vgp) v(a_vgn) v(a_vcmfb) v(a_outp) v(a_outn) v(b_outp) v(b_outn) v(b_vgp) v(b_vgn)

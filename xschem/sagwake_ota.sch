@@ -178,3 +178,12 @@ C {lab_pin.sym} 2380 -250 0 0 {name=l121 lab=frgate}
 C {lab_pin.sym} 2420 -220 0 1 {name=l122 lab=vss}
 C {lab_pin.sym} 2420 -250 0 1 {name=l123 lab=vss}
 T {sink unit, sets fref} 2380 -200 0 0 0.2 0.2 {}
+T {BOOST COMPENSATION} 2600 -860 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2600 -750 0 0 {name=CBn model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {lab_pin.sym} 2600 -780 0 1 {name=l124 lab=boostn}
+C {lab_pin.sym} 2600 -720 0 1 {name=l125 lab=vss}
+T {97 fF, boost loop crossing near 30 MHz, twice the main loop's, for 60 degrees with extracted loads} 2580 -700 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2800 -750 0 0 {name=CBp model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {lab_pin.sym} 2800 -780 0 1 {name=l126 lab=boostp}
+C {lab_pin.sym} 2800 -720 0 1 {name=l127 lab=vss}
+T {matches CBn} 2780 -700 0 0 0.2 0.2 {}

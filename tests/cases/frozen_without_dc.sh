@@ -7,7 +7,7 @@ rm -rf "$work"
 mkdir -p "$work/tree"
 git ls-files | tar -cf - -T - | tar -xf - -C "$work/tree"
 mkdir -p "$work/tree/build"
-cp -r build/xschem build/seq "$work/tree/build/"
+cp -r build/xschem build/seq build/gds build/venv "$work/tree/build/"
 patch -s -d "$work/tree" -p1 < tests/cases/frozen_without_dc.patch
 
 cd "$work/tree"
