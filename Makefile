@@ -11,7 +11,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all venv netlists seq layout rules stage unit check test frozen-without-dc ota-op crossings clean
+.PHONY: all venv netlists seq layout rules pictures stage unit check test frozen-without-dc ota-op crossings clean
 
 all: venv netlists seq layout
 
@@ -55,6 +55,10 @@ $(BUILD)/gds/%.gds: layout/%.py
 # LU.b and the wide-metal spaces, measured by the project's own script
 rules: layout venv
 	$(PYTHON) scripts/layout_rules.py $(GDS)
+
+# Layout pictures for the layout note, committed
+pictures: layout venv
+	$(PYTHON) scripts/layout_png.py $(foreach cell,$(DRAWN),$(BUILD)/gds/$(cell).gds doc/$(cell)_layout.png)
 
 # Main job: the whole stage at the typical corner
 stage: all

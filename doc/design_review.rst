@@ -5,7 +5,9 @@ The plan was reviewed before design work by reviewers who had no part in it and 
 concrete cases through it. Each finding below changed the plan, and each is covered by a
 testbench or a recorded run. Later cases, found on a second reading of the plan, are added at
 the end. No limit of the specification was eased for any of them. R1 to R8 are the findings of the
-first review, and S1 and S2 the cases of the second reading.
+first review, S1 and S2 the cases of the second reading, P1 to P5 the cases found on review of the
+first landing, and B1 onwards those of the review of the regulated-cascode OTA, which worked
+concrete cases through the specification and the circuit as built.
 
 .. list-table::
    :header-rows: 1
@@ -104,3 +106,45 @@ first review, and S1 and S2 the cases of the second reading.
        input held from the first sample until then.
      - wake_first_error at every corner, for each of the three wake-ups of the stage
        testbench.
+   * - P1
+     - ``.ci/run`` on a fresh machine, with a login shell's PATH and an empty HOME, stopped at
+       ``pip install`` with ``externally-managed-environment``, because python3 is the
+       system's there.
+     - high
+     - The Python packages (NumPy, pytest, KLayout's module) go into a venv under build/,
+       which ``make venv`` creates, and the Makefile and the stage testbench's post script use
+       it.
+     - ``.ci/run`` on a fresh clone with ``env -i`` and the login PATH, as recorded in the
+       README.
+   * - P2
+     - The OTA, bias, CMFB, switch and phase-driver schematics were typed out by Python
+       scripts, so a change in xschem would be lost at the next run of the script.
+     - medium
+     - The scripts were deleted and the schematics are the maintained sources. The capacitor
+       array keeps its short script (xschem/caps_sheet.py) beside its output.
+     - Every netlist built by ``make netlists`` before and after the change compared equal byte
+       for byte (``cmp``).
+   * - P3
+     - The OTA moved from a plain folded cascode to regulated cascodes, a change of
+       architecture that had not been reviewed.
+     - high
+     - Reviewed as the plan was, with the cases B1 onwards.
+     - See the B cases.
+   * - P4
+     - The boost loops are feedback amplifiers whose stability was not shown. The new
+       testbench found 52.6 degrees at tt, schematic.
+     - high
+     - A 97 fF cap_cmim from each boost output to vss (CBn, CBp) puts the boost loop's
+       crossing near 30 MHz, about twice the main loop's.
+     - boost_loop, Tian's probe at the n-side boost amplifier's output in the frozen amplify
+       phase, with boostn split inside that corner's OTA netlist (drawn or schematic), and the
+       project's own row boost_phase_margin (at least 60 degrees) at every corner.
+   * - P5
+     - The bias replica's folding node sits at 0.11 to 0.18 V, near the sink's triode edge,
+       and vbn set the first output's common mode.
+     - medium
+     - Every sink is now on vcmfb, so vbn sets only the precharge level, and the replica
+       branch is twice as large. The folding node was not raised, because the output swing
+       at ss_cold needs it low.
+     - wake_first_cm_error and the stage's other rows at the crossings (``make crossings``,
+       recorded in the crossings note), and the spread rows of the common-mode spread note.

@@ -1,0 +1,68 @@
+Common-mode and gain spread of a wake-up
+========================================
+
+The Senderowicz CMFB settles the output common mode where the charge on its capacitors
+balances. In steady state the output sits at vcm plus the step from vbn, the precharge level,
+to the vcmfb that balances the OTA's currents. Any mismatch between the PMOS sources, the
+NMOS sinks and the bias replica that sets vbn moves that step, and it reaches the output whole.
+The first output after a wake-up sees more: vcmfb starts at vbn, and the charge that the sink
+gates take when vcmfb moves to its balanced value comes out of Cc and Cs, so the first output's
+common mode is off by the step times (Cc + Cs + Cgate)/(Cc + Cs).
+
+The testbench wake_spread wakes the stage once at tt and holds +0.25 V differential through
+the first amplify phase, then -0.25 V and +0.25 V for the next two. It prints the first
+output's common mode against vcm, the third output's common mode against vcm, and the gain
+from the second and third outputs, so that the offset drops out of it. The rows
+wake_first_cm_spread, steady_cm_spread (both within 15 mV of vcm) and gain_spread (1.98 to
+2.02) are judged on 30 fixed-seed mismatch samples at mean plus and minus three sigma.
+
+Attempts
+--------
+
+Each attempt was run with ``signoff sim signoff/sagwake.toml wake_spread --samples N`` on the
+schematics, attempts 1 and 2 on a copy of the project with the netlists edited by hand, before
+the change went into the schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Samples
+     - First output, sigma and mean + 3 sigma (mV)
+     - Third output, sigma and mean + 3 sigma (mV)
+   * - 0
+     - As landed: sinks 90 um on vbn and 40 um on vcmfb per side, Cc 200 fF, Cs 97 fF
+     - 8
+     - 6.09, 23.0 (missed)
+     - 4.16, 15.9 (missed)
+   * - 1
+     - Cc 600 fF and Cs 200 fF, to shrink the divider against the sink gates
+     - 8
+     - 4.18, 16.0 (missed)
+     - 3.53, 13.6
+   * - 2
+     - Attempt 1 with every sink on vcmfb, so that an error of vbn is no longer multiplied by
+       the ratio of the whole sink gm to the vcmfb-driven share (3.25)
+     - 8
+     - 2.78, 10.6
+     - 2.10, 8.1
+   * - 3
+     - Attempt 2 with the bias replica branch doubled (80 um sink, 40 uA), for matching and
+       for the larger precharge load
+     - 30
+     - 2.02, 8.5
+     - 1.53, 6.4
+
+Attempt 3 is the design. The gain spread was never near its limit (1.9954 to 1.9979 over 30
+samples). The sink gates on vcmfb now carry about 5 pF, which cost the following, each checked
+at the three corners:
+
+- The bias's vbn branch must charge that load through the precharge switch. With the replica
+  branch at 20 uA bias_start read 474 ns at ss_cold against 400 ns. Doubling the branch gave
+  333 ns.
+- With the stage powered down vcmfb had no DC path, and the stage testbench's operating point
+  at ss_cold failed (gmin and source stepping, then the transient fallback). The sinks are now
+  held off by an NMOS from vcmfb to vss gated by pwr_enb, in the top level.
+- Settling slowed from 53 to 72 ns at tt and from 50 to 87 ns at ss_cold with the larger Cc, against
+  150 ns.
