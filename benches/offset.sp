@@ -7,7 +7,7 @@ ven en_src 0 pwl(0 0 40n 0 41n {vddd})
 
 .control
 save v(outp) v(outn) v(ready)
-tran 0.1n 2.5u 0 2n
+tran 0.1n 2.5u 0 2n uic
 * third amplified output after ready, taken just before phi2 falls
 meas tran ready_at when v(ready)=0.5 rise=1
 let vod = v(outp) - v(outn)

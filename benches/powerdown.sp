@@ -7,7 +7,7 @@ ven en_src 0 0
 
 .control
 save i(vdda) v(outp) v(outn)
-tran 0.1n 3u 0 5n
+tran 0.1n 3u 0 5n uic
 * whole periods after the start-up transient
 meas tran idd avg i(vdda) from=1.01u to=2.51u
 let idd_na = -idd*1e9

@@ -18,7 +18,7 @@ ven en_src 0 pwl(0 0 540n 0 541n {vddd} 3100n {vddd} 3101n 0 4980n 0 4981n {vddd
 
 .control
 save v(outp) v(outn) v(vcm) v(inp) v(inn) v(phi1) v(phi2) v(en) v(ready) i(vdda)
-tran 0.1n 12u 0 2n
+tran 0.1n 12u 0 2n uic
 set wr_singlescale
 set wr_vecnames
 option numdgt=9

@@ -1,17 +1,19 @@
 .param rsource=500
 
 * SUPPLIES
-* supply lines of 0.5 ohm with their decoupling
-vdda vdda_src 0 {vdd}
+* Supply lines of 0.5 ohm with their decoupling, ramped up from 0 V over 10 ns. Every transient
+* starts there (uic), because the powered-down stage has nodes that reach the rest only through
+* capacitors, and its operating point does not converge at every corner.
+vdda vdda_src 0 pwl(0 0 10n {vdd})
 rdda vdda_src vdda 0.5
 cdda vdda 0 100p
-vddd vddd_src 0 {vddd}
+vddd vddd_src 0 pwl(0 0 10n {vddd})
 rddd vddd_src vddd 0.5
 cddd vddd 0 100p
 
 * REFERENCE
 * 500 ohm reference buffer output with its decoupling
-vcm vcm_src 0 {vdd/2}
+vcm vcm_src 0 pwl(0 0 10n {vdd/2})
 rcm vcm_src vcm {rsource}
 ccm vcm 0 5p
 

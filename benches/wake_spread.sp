@@ -11,7 +11,7 @@ ven en_src 0 pwl(0 0 40n 0 41n {vddd})
 
 .control
 save v(outp) v(outn) v(vcm) v(inp) v(inn) v(phi2) v(ready) v(vddd)
-tran 0.1n 2.55u 0 2n
+tran 0.1n 2.55u 0 2n uic
 
 * outputs taken 1 ns before phi2 falls, in the first amplify phase after ready and two later
 meas tran ready_at when v(ready)=0.5 rise=1

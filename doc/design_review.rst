@@ -132,19 +132,75 @@ concrete cases through the specification and the circuit as built.
      - See the B cases.
    * - P4
      - The boost loops are feedback amplifiers whose stability was not shown. The new
-       testbench found 52.6 degrees at tt, schematic.
+       testbench found 52.6 degrees at tt on the schematic.
      - high
-     - A 97 fF cap_cmim from each boost output to vss (CBn, CBp) puts the boost loop's
-       crossing near 30 MHz, about twice the main loop's.
+     - A 97 fF capacitor on each boost output first brought the margin to 73 to 76 degrees,
+       but it slowed the boost output in large steps, and the settling at ss_cold grew from 88
+       to 130 ns with a 22 % overshoot. It was taken out again. The wider cascodes of B2 load
+       the boost outputs with twice the gate, which gave 63.7 to 64.7 degrees on the schematic
+       at the three corners.
      - boost_loop, Tian's probe at the n-side boost amplifier's output in the frozen amplify
-       phase, with boostn split inside that corner's OTA netlist (drawn or schematic), and the
-       project's own row boost_phase_margin (at least 60 degrees) at every corner.
+       phase, with boostn split inside that corner's OTA netlist (extracted in CI), and the
+       project's own row boost_phase_margin (at least 60 degrees) at every corner. settling
+       at every corner.
    * - P5
      - The bias replica's folding node sits at 0.11 to 0.18 V, near the sink's triode edge,
        and vbn set the first output's common mode.
      - medium
      - Every sink is now on vcmfb, so vbn sets only the precharge level, and the replica
-       branch is twice as large. The folding node was not raised, because the output swing
-       at ss_cold needs it low.
+       branch is twice as large. The folding node itself was not raised (B1).
      - wake_first_cm_error and the stage's other rows at the crossings (``make crossings``,
        recorded in the crossings note), and the spread rows of the common-mode spread note.
+   * - B1
+     - The sinks M9 and M11 sat at or below their vdsat in the amplify phase (-2 mV at
+       ss_cold, -9 mV at ff_hot and 1.08 V), because the replica cascode MB6 runs in triode
+       and the boost amplifier held each folding node 11 mV below fref. The offset came from
+       the mirror, whose output device MB4 sits at 0.46 V against 0.27 V on the diode MB5.
+     - medium
+     - MB5 is 10 % wider than MB4, which cancels the offset. The sink margin is then +7, +33
+       and +16 mV at ss_cold, tt and ff_hot (ota_op, schematic). fref itself was not raised,
+       because the bias's replica sink, which sets the precharge level vbn, must see the same
+       drain voltage as the sinks.
+     - The OTA operating-point table in the OTA note (``make ota-op``), ota_gain at every
+       corner on the extracted core, and the crossings.
+   * - B2
+     - The boost input devices MB2 sat at the triode edge (-3 to +21 mV of margin), since
+       the boost output must sit one cascode vgs above the folding node. The boost loop gain
+       was only 18 to 21 dB, and the OTA gain fell to 58.5 dB at ff_hot and 1.08 V.
+     - medium
+     - M7 and M8 are twice as wide, so their vgs and with it the boost output are lower. MB2
+       then has +31 to +41 mV at the three corners and the OTA gain is 63.6 to 66.8 dB (both
+       schematic). A folded boost amplifier, which would remove the limit, was not adopted,
+       because the gain rows now hold with margin.
+     - ota_gain and ota_gain_stretch at every corner on the extracted core, boost_loop, which
+       prints the boost loop's DC gain, the OTA operating-point table, and ota_ac at the
+       crossings.
+   * - B3
+     - At 1.08 V and 85 C the output stack cannot hold every device in saturation at full
+       swing. At vcm + 0.25 V the PMOS cascodes are 40 to 76 mV under their vdsat, and at
+       vcm - 0.25 V the NMOS cascodes sit at theirs. The stage gain there compressed to
+       1.9908 at full swing against 1.9936 at 0.05 V.
+     - medium
+     - None beyond B2, which lowers the NMOS cascodes' vdsat. The stack needs four saturation
+       voltages plus 0.5 V of swing, which is more than 1.08 V at 85 C at any sizing that
+       keeps the speed. The gain row holds there.
+     - The stage testbench at the crossings ss_hot_low and ff_hot_low (``make crossings``),
+       recorded in the crossings note.
+   * - B4
+     - The output common mode sat 10.7 mV from vcm at ff_hot and 1.08 V, and the same at zero
+       swing, so the error was static.
+     - medium
+     - The cause was the power-down pull-down on vcmfb (see the integration notes), whose
+       leakage at 85 C the switched-capacitor CMFB can only supply through a standing error
+       of the leakage over f Cs. The pull-down was removed, and the stage testbench now starts
+       from ramped supplies instead of an operating point. cm_error at ff_hot went from 10.7
+       to 3.5 mV.
+     - cm_error at every corner, and the stage testbench at the crossings.
+   * - B5
+     - settle_ns takes the end of its own amplify phase as the final value, so a slow tail
+       that is still moving then reads short.
+     - low
+     - None. A tail that is still moving at the end of the phase shows in the gain row,
+       whose outputs are taken at that instant, and in wake_first_error, which compares the
+       first output with one two amplify phases later.
+     - gain and wake_first_error at every corner.

@@ -48,4 +48,22 @@ inputs, the capacitor bottom plates and vcmfb reach the rest of the circuit only
 capacitors. ngspice's operating point then falls back to its transient method, and signoff
 notes that a node may float. Every such node is set before the first wake-up at 540 ns (the
 inputs and outputs by each phase 1, vcmfb by the precharge), and the sequencer's flops are
-held cleared by rst_n and en, so no figure depends on that first point.
+held cleared by rst_n and en, so no figure depends on that first point. The testbenches no
+longer take this operating point (next section).
+
+Operating point at ss_cold with every sink on vcmfb
+---------------------------------------------------
+
+Once every sink was on vcmfb, the stage testbench stopped at ss_cold before its first point:
+gmin stepping, source stepping and the transient fallback all failed ("timestep too small,
+trouble with node vdda"). With the stage powered down vcmfb reaches the rest of the circuit
+only through capacitors and switches that are off. The sinks on vbn had been held off by the
+bias's power-down, but with every sink on vcmfb their state was left to gmin.
+
+A first fix held vcmfb at vss through an NMOS (1/0.5 um) gated by pwr_enb. That ran on the
+schematics but failed again with the extracted core, and its leakage at 85 C cost 7 mV of
+output common mode (design review, B4). It was removed. The testbenches that run the whole
+stage (stage, offset, powerdown, wake_spread and cmfb_step) now ramp vdda, vddd and vcm from
+0 V over 10 ns and start their transient there with ``uic``, which is a real power-up and
+needs no operating point. The sequencer's flops are cleared by en, which is low at 0 s. The
+stage testbench then ran at the three corners with the extracted core.

@@ -11,9 +11,9 @@ The four outputs are made from that reference:
 - vbp is the gate of M1, whose fingers have the width of the OTA's source unit (10 um by 1 um), so every OTA source unit carries the unit current Iu.
 - vbpc comes from M6, a PMOS cascode unit whose source sits Iu R3 below vdda (about 0.19 V at tt).
 - vbnc comes from M10, an NMOS cascode unit whose source sits Iu R2 above vss.
-- vbn is the gate of a replica sink M14 (four sink units) under a cascode M13 on vbnc. The sink's gate is taken from the cascode's drain, so the loop sets vbn for exactly the current from M11 and M12 with the sink drain held at the folding-node level.
+- vbn is the gate of a replica sink M14 (eight sink units) under a cascode M13 on vbnc. The sink's gate is taken from the cascode's drain, so the loop sets vbn for exactly the current from M11 and M12 with the sink drain held at the folding-node level.
 
-The vbn branch carries four units (20 uA at tt), because it also charges the wake-up load while pre is high (the OTA's sink gates, and through the CMFB precharge switch vcmfb with its sinks, Cc and Cs). The sinks of M14 use 10 um fingers like the OTA's sinks. In weak inversion a 5 um finger carries noticeably more current than half a 10 um finger, so the finger width must match the OTA's.
+The vbn branch carries eight units (40 uA at tt), because it charges the wake-up load through the CMFB precharge switch while pre is high (vcmfb with every sink gate of the OTA, about 5 pF, and Cc and Cs), and because its mismatch sets the precharge level and with it the first output's common mode (the common-mode spread note). With four units bias_start read 474 ns at ss_cold once every sink was on vcmfb. The sinks of M14 use 10 um fingers like the OTA's sinks. In weak inversion a 5 um finger carries noticeably more current than half a 10 um finger, so the finger width must match the OTA's.
 
 Every output net has an estimated wire load of 5 to 10 fF (capa.sym).
 
@@ -51,13 +51,13 @@ Sizes
      - NMOS 5/0.5 um; rppd 0.5/70 um (36.1 kohm nominal)
      - vbnc
    * - M11, M12
-     - PMOS 40/1 um; 40/0.5 um, ng 4
-     - vbn branch source and cascode (4 Iu)
+     - PMOS 80/1 um; 80/0.5 um, ng 8
+     - vbn branch source and cascode (8 Iu)
    * - M13
-     - NMOS 20/0.5 um, ng 4
+     - NMOS 40/0.5 um, ng 8
      - replica cascode on vbnc
    * - M14
-     - NMOS 40/2 um, ng 4
+     - NMOS 80/2 um, ng 8
      - replica sink, vbn
    * - M5
      - NMOS 4/1 um
@@ -217,7 +217,7 @@ The figures below are from the schematic, run with `signoff sim signoff/sagwake.
 
 The bias and core together draw 76 nA at ff_hot when powered down, against the stage's limit of 500 nA (powerdown_current).
 
-With the start-up device disabled (M17's gate tied to vdda), a design-time scratch run that is not kept gave settle_ns = 1219 at tt, where leakage starts the loop late, and at ss_cold the bias stayed at zero current with ramp_error_pct = 38440. At tt the ramped copy still started from leakage, so the ramp figure alone does not show the start-up branch at that corner. No bench in the project repeats this case.
+With the start-up device disabled (M17's gate tied to vdda), a design-time scratch run that is not kept gave settle_ns = 1219 at tt, where leakage starts the loop late, and at ss_cold the bias stayed at zero current with ramp_error_pct = 38440. At tt the ramped copy still started from leakage, so the ramp figure alone does not show the start-up branch at that corner. The planted fault kick_cap_to_vdda (the kick capacitor returned to vdda, so the kick node rises with a slow supply) is a related case: bias_ramp then reads 100 % at ss_cold and 0 % at tt and ff_hot.
 
 Design failures
 ---------------
@@ -226,5 +226,5 @@ The figures in this section are from design-time scratch runs on the schematics 
 
 - The first R1 (0.5/20 um) gave 12.5 uA per unit instead of 5 uA. The reference device runs near weak inversion, so the current scales closer to 1/R than to 1/R squared. R1 was lengthened.
 - With a single-unit M1 at 5 uA, settle_ns was 413 ns at tt (stand-in load). The beta-multiplier loop recovers slowly from the start-up overshoot with the 2 to 3 pF of OTA gates on vbp. M1, M2, M3 and M4 were doubled to two units per branch, which gave 278 ns.
-- The replica sink with 5 um fingers (40/2 um, ng 8) made the sink units carry 7.1 uA against 5.4 uA in the source units. The weak-inversion sink is sensitive to finger width, so M14 was redrawn with the OTA's 10 um fingers (ng 4).
+- The replica sink with 5 um fingers (40/2 um, ng 8) made the sink units carry 7.1 uA against 5.4 uA in the source units. The weak-inversion sink is sensitive to finger width, so M14 was redrawn with the OTA's 10 um fingers.
 - The first cut drew 161 nA from vdda at ff_hot when powered down. The leak ran from vbp and vbpc through M3 and M7 into the common source and backwards through M4 into vn, which M23 held at vss. M23 now ties vn to the common source and M5 was narrowed to 4/1 um, which gave 48 nA (48.2 nA in bias_pd). M26 had been added just before, because the M2 branch had only one off device, and did not change the figure.

@@ -42,9 +42,6 @@ xnetwork vdda vss inp inn vgp vgn outp outn vcm p1 p1b p1d p1db p2 p2b sagwake_n
 xcore vdda vss vgp vgn outp outn vcmfb vbp vbpc vbnc vbn vcm p1 p1b p2 p2b pre sagwake_core
 xbias vdda vss pwr_en pwr_enb vbp vbpc vbnc vbn sagwake_bias
 
-* sink gates held off while powered down, since vcmfb has no DC path of its own
-xcmfboff vcmfb pwr_enb vss vss sg13_lv_nmos w=1u l=0.5u ng=1
-
 * wire load estimates
 cwire_outp outp vss 20f
 cwire_outn outn vss 20f

@@ -66,13 +66,13 @@ C {lab_pin.sym} 1220 -680 0 1 {name=l42 lab=srcp}
 C {lab_pin.sym} 1220 -650 0 1 {name=l43 lab=vdda}
 T {matches M5} 1180 -600 0 0 0.2 0.2 {}
 T {NMOS CASCODES AND SINKS} 800 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -500 0 0 {name=M7 l=0.5u w=25u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -500 0 0 {name=M7 l=0.5u w=50u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -530 0 1 {name=l44 lab=outn}
 C {lab_pin.sym} 780 -500 0 0 {name=l45 lab=boostn}
 C {lab_pin.sym} 820 -470 0 1 {name=l46 lab=foldn}
 C {lab_pin.sym} 820 -500 0 1 {name=l47 lab=vss}
-T {NMOS cascode, gate from the boost} 780 -450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -500 0 0 {name=M8 l=0.5u w=25u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {NMOS cascode, 10 units, low vgs so that the boost pair keeps its vds} 780 -450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -500 0 0 {name=M8 l=0.5u w=50u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -530 0 1 {name=l48 lab=outp}
 C {lab_pin.sym} 1180 -500 0 0 {name=l49 lab=boostp}
 C {lab_pin.sym} 1220 -470 0 1 {name=l50 lab=foldp}
@@ -116,12 +116,12 @@ C {lab_pin.sym} 1580 -250 0 0 {name=l81 lab=bmirn}
 C {lab_pin.sym} 1620 -220 0 1 {name=l82 lab=vss}
 C {lab_pin.sym} 1620 -250 0 1 {name=l83 lab=vss}
 T {boost mirror, drives the cascode} 1580 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -250 0 0 {name=MB5n l=2u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -250 0 0 {name=MB5n l=2u w=5.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -280 0 1 {name=l84 lab=bmirn}
 C {lab_pin.sym} 1780 -250 0 0 {name=l85 lab=bmirn}
 C {lab_pin.sym} 1820 -220 0 1 {name=l86 lab=vss}
 C {lab_pin.sym} 1820 -250 0 1 {name=l87 lab=vss}
-T {mirror diode, matches MB4n} 1780 -200 0 0 0.2 0.2 {}
+T {mirror diode, 10 % over MB4n for its lower vds, so the boost has no offset} 1780 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -500 0 0 {name=MB1p l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 -470 0 1 {name=l88 lab=btailp}
 C {lab_pin.sym} 2080 -500 0 0 {name=l89 lab=vbp}
@@ -146,12 +146,12 @@ C {lab_pin.sym} 1980 -250 0 0 {name=l101 lab=bmirp}
 C {lab_pin.sym} 2020 -220 0 1 {name=l102 lab=vss}
 C {lab_pin.sym} 2020 -250 0 1 {name=l103 lab=vss}
 T {boost mirror, drives the cascode} 1980 -200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -250 0 0 {name=MB5p l=2u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -250 0 0 {name=MB5p l=2u w=5.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 -280 0 1 {name=l104 lab=bmirp}
 C {lab_pin.sym} 2180 -250 0 0 {name=l105 lab=bmirp}
 C {lab_pin.sym} 2220 -220 0 1 {name=l106 lab=vss}
 C {lab_pin.sym} 2220 -250 0 1 {name=l107 lab=vss}
-T {mirror diode, matches MB4p} 2180 -200 0 0 0.2 0.2 {}
+T {mirror diode, as MB5n} 2180 -200 0 0 0.2 0.2 {}
 T {FOLDING-NODE REPLICA} 2400 -860 0 0 0.2 0.2 {}
 T {copy of the bias replica branch, so the sinks see the drain voltage that set vbn} 2400 -830 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -700 0 0 {name=MB8 l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -178,12 +178,3 @@ C {lab_pin.sym} 2380 -250 0 0 {name=l121 lab=frgate}
 C {lab_pin.sym} 2420 -220 0 1 {name=l122 lab=vss}
 C {lab_pin.sym} 2420 -250 0 1 {name=l123 lab=vss}
 T {sink unit, sets fref} 2380 -200 0 0 0.2 0.2 {}
-T {BOOST COMPENSATION} 2600 -860 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2600 -750 0 0 {name=CBn model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
-C {lab_pin.sym} 2600 -780 0 1 {name=l124 lab=boostn}
-C {lab_pin.sym} 2600 -720 0 1 {name=l125 lab=vss}
-T {97 fF, boost loop crossing near 30 MHz, twice the main loop's, for 60 degrees with extracted loads} 2580 -700 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2800 -750 0 0 {name=CBp model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
-C {lab_pin.sym} 2800 -780 0 1 {name=l126 lab=boostp}
-C {lab_pin.sym} 2800 -720 0 1 {name=l127 lab=vss}
-T {matches CBn} 2780 -700 0 0 0.2 0.2 {}

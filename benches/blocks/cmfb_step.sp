@@ -29,7 +29,7 @@ cloadn outn 0 1p
 
 .control
 save v(outp) v(outn) v(vcm) v(vcmfb) v(xstage.vbn) v(p2)
-tran 0.1n 5.5u 0 1n
+tran 0.1n 5.5u 0 1n uic
 
 let cm = (v(outp) + v(outn))/2 - v(vcm)
 let vd = v(outp) - v(outn)

@@ -1,0 +1,88 @@
+Core layout
+===========
+
+The core, sagwake_ota and sagwake_cmfb, is drawn by two KLayout scripts in layout/, run as
+``klayout -b -r layout/CELL.py`` by ``make layout``. Each places the kit's PCells one at a time
+(SG13_dev nmos, pmos, cmim, ptap1, ntap1) and draws every wire at explicit coordinates. The GDS
+goes to build/gds only. Both cells are mirror images about their vertical centre line, with the
+n and p sides exchanged, and every port is labelled on metal in the top cell.
+
+sagwake_ota
+-----------
+
+.. image:: sagwake_ota_layout.png
+
+Every device is split into one-finger units, which LVS merges again. The rows, from the top:
+
+- tail source (16 units on vbp) with the boost tails MB1n and MB1p at the ends and the replica
+  source MB8 on the centre line, then the tail cascode row on vbpc with MB9
+- the input pair in its own well on the tail node, as two rows for a two-dimensional common
+  centroid (D M1 M2 M2 M1 M1 M2 D above D M2 M1 M1 M2 M2 M1 D)
+- beside the pair, each boost amplifier's pair in its own well, with its 97 fF compensation
+  capacitor above it
+- the sinks on vcmfb, 26 units at L 2 um in two interdigitated rows with MB7 on the centre line
+- the NMOS cascodes M7 and M8 interdigitated, with MB6 on the centre line and the boost mirrors
+  at the ends
+- the PMOS loads M3 and M4 interdigitated in the middle of the last row, flanked by the
+  cascodes M5 and M6
+
+Each row has dummies at its ends and a tie along it. The cell is 42.1 by 95.9 um (4035 um2).
+
+sagwake_cmfb
+------------
+
+.. image:: sagwake_cmfb_layout.png
+
+The two Cc capacitors (600 fF) run along the bottom, with their Metal5 bottom plates joined
+across the centre line as vcmfb. The switch band sits on the centre line above them, NMOS
+below PMOS so that each transmission gate closes on Metal1, and the two Cs capacitors (200 fF)
+sit on either side of it. The precharge switch MP is turned by 90 degrees onto the centre line.
+The cell is 42.7 by 34.6 um (1477 um2).
+
+Checks
+------
+
+Each drawn cell has a configuration of kind analog (signoff/sagwake_ota.toml,
+signoff/sagwake_cmfb.toml) in which signoff runs the kit's DRC deck, LVS against the schematic
+and a capacitance-only extraction, and judges one row on the extracted cell: the OTA's DC gain
+(ota_ac) and the common-mode loop's phase margin (loop), with the other cells from their
+schematics. The models configuration simulates both extracted netlists in every testbench.
+
+LU.b and the wide-metal spaces are measured again by scripts/layout_rules.py, run by
+``make rules`` in CI on both cells. Its tests draw small layouts just inside and just outside
+each bound.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - sagwake_ota
+     - sagwake_cmfb
+   * - DRC errors, kit deck (signoff drc)
+     - 0
+     - 0
+   * - LVS (signoff lvs)
+     - match
+     - match
+   * - Extracted wiring capacitance (fF, signoff pex)
+     - 440
+     - 47
+   * - LU.b and wide-metal violations (make rules)
+     - 0
+     - 0
+
+The figures are from ``signoff run signoff/sagwake_ota.toml``,
+``signoff run signoff/sagwake_cmfb.toml --only drc,lvs,pex`` and ``make rules``.
+
+Not checked: antenna ratios (signoff does not run the antenna rules), and metal density, which
+belongs to the level above.
+
+Design failures
+---------------
+
+- The first CMFB layout placed the Cs pair 0.4 um above the Cc bottom plates on Metal5, over a
+  parallel run of 12.7 um with both plates wider than 10 um, where 0.6 um is needed. The kit's
+  deck as run by signoff passed it, and ``make rules`` reported it. The Cs pair was moved up by
+  0.3 um.
+- The OTA schematic gained the boost compensation capacitors while the layout was being drawn.
+  They sit beside the input pair, in room that had been left for them.
