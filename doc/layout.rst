@@ -18,15 +18,15 @@ Every device is split into one-finger units, which LVS merges again. The rows, f
   source MB8 on the centre line, then the tail cascode row on vbpc with MB9
 - the input pair in its own well on the tail node, as two rows for a two-dimensional common
   centroid (D M1 M2 M2 M1 M1 M2 D above D M2 M1 M1 M2 M2 M1 D)
-- beside the pair, each boost amplifier's pair in its own well, with its 97 fF compensation
-  capacitor above it
+- beside the pair, each boost amplifier's pair in its own well
 - the sinks on vcmfb, 26 units at L 2 um in two interdigitated rows with MB7 on the centre line
-- the NMOS cascodes M7 and M8 interdigitated, with MB6 on the centre line and the boost mirrors
-  at the ends
+- the NMOS cascodes M7 and M8, 20 units interdigitated in groups of two and three so that both
+  centroids lie within 0.1 um of the centre line, with MB6 on the centre line and the boost
+  mirrors at the ends
 - the PMOS loads M3 and M4 interdigitated in the middle of the last row, flanked by the
   cascodes M5 and M6
 
-Each row has dummies at its ends and a tie along it. The cell is 42.1 by 95.9 um (4035 um2).
+Each row has dummies at its ends and a tie along it. The cell is 42.1 by 96.4 um (4057 um2).
 
 sagwake_cmfb
 ------------
@@ -65,7 +65,7 @@ each bound.
      - match
      - match
    * - Extracted wiring capacitance (fF, signoff pex)
-     - 440
+     - 445
      - 47
    * - LU.b and wide-metal violations (make rules)
      - 0
@@ -84,5 +84,7 @@ Design failures
   parallel run of 12.7 um with both plates wider than 10 um, where 0.6 um is needed. The kit's
   deck as run by signoff passed it, and ``make rules`` reported it. The Cs pair was moved up by
   0.3 um.
-- The OTA schematic gained the boost compensation capacitors while the layout was being drawn.
-  They sit beside the input pair, in room that had been left for them.
+- The OTA schematic gained boost compensation capacitors while the layout was being drawn,
+  and lost them again when they were found to slow the large-signal settling (the OTA note).
+  The second revision of the layout also doubled the NMOS cascode row to 20 units, which
+  fitted within the width of the sink rows.

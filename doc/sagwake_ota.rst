@@ -6,15 +6,15 @@ Design
 
 The OTA is a fully differential folded cascode with a PMOS input pair. The pair (M1, M2) runs at 40 uA per side from a 16-unit tail (MT) on vbp, and both devices have their bulk on the tail node in their own well. vgp drives M1, whose drain folds into the outn branch, so outp rises when vgp rises above vgn. The tail has a cascode (MTC) on vbpc, so the tail units see the same drain voltage as the load sources and the bias's vbp unit. Without it the tail units sat at 0.72 V of vds, ran 7 % above the load units and shifted the CMFB operating point (see Design failures).
 
-Each folding node has 13 NMOS sink units at L 2 um. Nine units (M9, M11) sit on vbn and four (M10, M12) on vcmfb, so the CMFB controls about a third of the sink current and vcmfb sits at vbn when the currents balance. The outputs are loaded by PMOS sources of five units (M3, M4) on vbp with PMOS cascodes (M5, M6) on vbpc, and pulled down through NMOS cascodes M7 and M8.
+Each folding node has 13 NMOS sink units at L 2 um (M9, M11), all on vcmfb, so the CMFB controls the whole sink current. A first cut put nine units on vbn and four on vcmfb. An error of vbn was then multiplied by the ratio of the whole sink gm to the vcmfb share, and the output common mode spread too far over mismatch (the common-mode spread note). The outputs are loaded by PMOS sources of five units (M3, M4) on vbp with PMOS cascodes (M5, M6) on vbpc, and pulled down through NMOS cascodes M7 and M8 of ten units each.
 
-The NMOS cascodes are regulated. At the unit current density the kit's lv NMOS has little output resistance (gds/Id near 0.7 /V at L 2 um, intrinsic gain near 22 at L 0.5 um), so the plain folded cascode reached only 47 dB. Each folding node therefore has its own boost amplifier: a PMOS pair (MB2, MB3) on a one-unit tail (MB1) with an NMOS mirror load (MB4, MB5). It compares the folding node with the reference fref and drives the cascode gate. This raises the NMOS side's output resistance by the boost gain (about 12 at tt), and the DC gain reaches 61 to 65 dB.
+The NMOS cascodes are regulated. At the unit current density the kit's lv NMOS has little output resistance (gds/Id near 0.7 /V at L 2 um, intrinsic gain near 22 at L 0.5 um), so the plain folded cascode reached only 47 dB. Each folding node therefore has its own boost amplifier: a PMOS pair (MB2, MB3) on a one-unit tail (MB1) with an NMOS mirror load (MB4, MB5). It compares the folding node with the reference fref and drives the cascode gate. This raises the NMOS side's output resistance by the boost gain (18 to 22 dB). The boost output must sit one cascode vgs above the folding node while MB2 stays in saturation, so M7 and M8 are wide for a low vgs, and the mirror diode MB5 is 10 % wider than MB4, which cancels the offset that the two devices' unequal vds would give. Each boost loop is stable on its own (boost_loop, Tian's probe at boostn) without compensation, since the cascode gates load the boost outputs.
 
-fref comes from MB6 to MB9, an in-cell copy of the bias's replica branch (a PMOS source and cascode unit on vbp and vbpc, an NMOS cascode unit on vbnc and a sink unit whose gate is taken from the cascode's drain). The folding nodes therefore sit at the same voltage as the bias's replica sink, within the boost amplifier's systematic offset of about 11 mV, and the sink units carry the same current as the bias's vbn unit. This keeps the vcmfb needed for balance within 2.2 mV of vbn at every corner, which is what the first output after wake-up depends on. Note that vbnc no longer drives the output cascodes. It only biases MB6.
+fref comes from MB6 to MB9, an in-cell copy of the bias's replica branch (a PMOS source and cascode unit on vbp and vbpc, an NMOS cascode unit on vbnc and a sink unit whose gate is taken from the cascode's drain). The folding nodes therefore sit at the same voltage as the bias's replica sink, and the sink units carry the same current as the bias's vbn unit. This keeps the vcmfb needed for balance close to vbn, the precharge level, which is what the first output after wake-up depends on. Note that vbnc does not drive the output cascodes. It only biases MB6.
 
-Power-down needs no switch in the OTA. With vbp and vbpc at vdda and vbn and vbnc at vss every branch, including the boost amplifiers and the replica, is off.
+Power-down needs no switch in the OTA. With vbp and vbpc at vdda every branch, including the boost amplifiers and the replica, is off, and vcmfb is left where the precharge switch last put it.
 
-Estimated wire loads (capa.sym) are placed on the outputs (10 fF), the folding nodes (5 fF) and the tail node (5 fF).
+The OTA is drawn (the layout note), so its schematic carries no estimated wire loads, and every testbench simulates its extraction.
 
 Ports
 -----
@@ -34,10 +34,8 @@ Ports
      - PMOS source and cascode bias
    * - vbnc
      - NMOS cascode bias, used by the folding-node replica only
-   * - vbn
-     - NMOS sink bias
    * - vcmfb
-     - Gate of the CMFB share of the sinks
+     - Gate of every sink, from the CMFB
 
 Sizes
 -----
@@ -66,13 +64,10 @@ A unit is 10/1 um for PMOS sources, 10/0.5 um for PMOS cascodes, 10/2 um for NMO
      - 50/0.5, 5
      - PMOS cascodes
    * - M7, M8
-     - 25/0.5, 5
+     - 50/0.5, 10
      - NMOS cascodes, gate from the boost amplifier
    * - M9, M11
-     - 90/2, 9
-     - Sinks on vbn
-   * - M10, M12
-     - 40/2, 4
+     - 130/2, 13
      - Sinks on vcmfb
    * - MB1n, MB1p
      - 10/1, 1
@@ -80,9 +75,12 @@ A unit is 10/1 um for PMOS sources, 10/0.5 um for PMOS cascodes, 10/2 um for NMO
    * - MB2, MB3 (n, p)
      - 4/1, 1
      - Boost amplifier pair, L 1 um for gain
-   * - MB4, MB5 (n, p)
+   * - MB4 (n, p)
      - 5/2, 1
-     - Boost amplifier mirror
+     - Boost amplifier mirror output
+   * - MB5 (n, p)
+     - 5.5/2, 1
+     - Boost amplifier mirror diode
    * - MB8, MB9
      - 10/1 and 10/0.5, 1
      - Replica PMOS source and cascode
@@ -115,12 +113,12 @@ figures are from the schematic. Voltages are magnitudes.
      - 80.0
      - 0.538
      - 0.130
-     - +0.408
+     - +0.409
    * - M1, M2
      - 40.0
-     - 0.324
+     - 0.312
      - 0.157
-     - +0.167
+     - +0.155
    * - M3, M4
      - 25.0
      - 0.184
@@ -128,49 +126,44 @@ figures are from the schematic. Voltages are magnitudes.
      - +0.039
    * - M5, M6
      - 25.0
-     - 0.414
+     - 0.416
      - 0.130
-     - +0.284
+     - +0.286
    * - M7, M8
      - 25.0
-     - 0.449
-     - 0.120
-     - +0.328
+     - 0.435
+     - 0.115
+     - +0.320
    * - M9, M11
-     - 44.6
-     - 0.154
+     - 65.0
+     - 0.165
      - 0.131
-     - +0.022
-   * - M10, M12
-     - 20.3
-     - 0.154
-     - 0.132
-     - +0.022
+     - +0.033
    * - MB1 (n, p)
      - 5.3
-     - 0.576
+     - 0.571
      - 0.145
-     - +0.431
+     - +0.426
    * - MB2 (n, p)
-     - 2.8
-     - 0.169
-     - 0.156
-     - +0.013
+     - 2.6
+     - 0.191
+     - 0.153
+     - +0.038
    * - MB3 (n, p)
-     - 2.5
-     - 0.354
-     - 0.151
-     - +0.203
+     - 2.7
+     - 0.362
+     - 0.153
+     - +0.209
    * - MB4 (n, p)
-     - 2.8
-     - 0.455
-     - 0.130
-     - +0.325
+     - 2.6
+     - 0.438
+     - 0.129
+     - +0.309
    * - MB5 (n, p)
-     - 2.5
-     - 0.270
+     - 2.7
+     - 0.266
      - 0.130
-     - +0.140
+     - +0.137
    * - MB8
      - 5.0
      - 0.186
@@ -192,7 +185,7 @@ figures are from the schematic. Voltages are magnitudes.
      - 0.131
      - +0.034
 
-MB6 is in triode on purpose, because it copies the bias's replica cascode. The sinks' margin above vdsat is small (22 mV at tt, and within 3 mV of vdsat at ss_cold and ff_hot in runs ac_rb at those corners), because the bias's replica sink, which the OTA copies, holds its drain at 0.11 to 0.18 V. The boost pairs MB2 have only 13 mV of margin at tt for the same reason. The boost amplifiers keep the gain above 58 dB at every corner, but a replica level near 0.2 V in the bias would give the sinks and the boost pairs some room.
+MB6 is in triode on purpose, because it copies the bias's replica cascode. The sinks' margin above vdsat is small (+33 mV at tt, +7 mV at ss_cold and +16 mV at ff_hot in the same testbench at those corners), because the bias's replica sink, which the OTA copies, holds its drain at 0.11 to 0.18 V. Raising fref alone would move the sinks' drains away from the replica's and with them the precharge level. The boost pairs MB2 keep +38 mV at tt, +41 mV at ss_cold and +31 mV at ff_hot.
 
 Results
 -------
@@ -255,3 +248,7 @@ Design failures
 - The first boost amplifier was a single NMOS common-source stage, which set the folding node at its own vgs (0.12 V at ff_hot, 0.28 V at ss_cold). The sinks then no longer matched the bias's replica, the balanced vcmfb moved up to 14 mV from vbn, and because vcmfb carries the sink gate capacitance the first output after precharge came out 77 mV low at ss_cold. We replaced it by a differential boost amplifier referenced to a replica of the folding node.
 - A reference made by a source follower on vbnc sat 20 to 90 mV above the bias's replica sink drain, which runs its cascode near triode. The first output's common mode was then 30 mV off at ff_hot. We replaced the follower by an in-cell copy of the bias's replica branch (MB6 to MB9).
 - Without a tail cascode the tail units ran 7 % above the load units at tt (0.72 V against 0.18 V of vds), which moved the balanced vcmfb by about 5 mV. MTC on vbpc fixed this.
+- With the sinks split between vbn and vcmfb, a 30-sample mismatch run put the first output's common mode up to 23 mV from vcm at mean plus three sigma. Every sink is now on vcmfb (the common-mode spread note).
+- The first boost loop had 52.6 degrees of phase margin at tt (boost_loop, schematic). A 97 fF capacitor on each boost output gave 73 to 76 degrees, but the boost output then slewed too slowly in a full-scale step, the outputs overshot by 22 % and settling at ss_cold took 130 ns against 88 ns without it. The capacitors were taken out again.
+- The boost input devices MB2 sat at the edge of saturation (-3 to +21 mV) and the boost loop gain was only 18 to 21 dB, because the boost output sits one cascode vgs above the folding node. M7 and M8 were doubled to ten units, which lowers that vgs, gives MB2 +31 to +41 mV and also loads the boost outputs enough for 64 degrees of boost phase margin without a capacitor (schematic).
+- The boost mirror's unequal vds (0.46 V on MB4 against 0.27 V on MB5) held each folding node 11 mV below fref and left the sinks at or under their vdsat at ss_cold. MB5 was made 10 % wider.

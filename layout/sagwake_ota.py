@@ -9,9 +9,8 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 
 # LAYERS
 POLY, CONT, PSD, NWELL = (5, 0), (6, 0), (14, 0), (31, 0)
-METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
-VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
-TOP_VIA = (125, 0)
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0)}
+VIA = {1: (19, 0), 2: (29, 0)}
 LABEL = 25
 
 TRACK = 0.3      # width of every Metal2 track and Metal3 riser
@@ -84,7 +83,7 @@ DEVICES = {
     "MB2n": ("p", 4, 1, "boostn", "foldn", "btailn"),
     "MB3n": ("p", 4, 1, "bmirn", "fref", "btailn"),
     "MB4n": ("n", 5, 2, "boostn", "bmirn", "vss"),
-    "MB5n": ("n", 5, 2, "bmirn", "bmirn", "vss"),
+    "MB5n": ("n", 5.5, 2, "bmirn", "bmirn", "vss"),
     "MB8": ("p", 10, 1, "frsrc", "vbp", "vdda"),
     "MB9": ("p", 10, 0.5, "frgate", "vbpc", "frsrc"),
     "MB6": ("n", 5, 0.5, "frgate", "vbnc", "fref"),
@@ -121,13 +120,16 @@ ROWS = {
     "boost": dict(kind="p", w=4, l=1, rail="btailn", left="D MB2n' MB3n D", end=-8.9),
     "sink_a": dict(kind="n", w=10, l=2, rail="vss", centre="MB7", left="D M9' M11 M11' M9 M9' M11"),
     "sink_b": dict(kind="n", w=10, l=2, rail="vss", left="D M11' M9 M9' M11 M11' M9 M9'"),
-    "ncas": dict(kind="n", w=5, l=0.5, rail="vss", centre="MB6", left="MB5n' MB4n D M7 M7' M8 M8' M7"),
+    "ncas": dict(kind="n", w=5, l=0.5, rail="vss", centre="MB6",
+                 left="MB5n' MB4n' D M7 M7' M8 M8' M8 M7 M7' M8 M8' M8"),
     "load": dict(kind="p", w=10, l=1, rail="vdda", left="D0.5 M5 M5' M6 M6' M5 D0.5 D M3 M4 M4' M3 M3'"),
 }
 
 # Metal2 track slots over the active (drains and sources) and under it (gates).
 # Nets on one slot never overlap in x. The n and p tracks of a pair are ordered
 # so that both see the same neighbours, which keeps their wiring capacitance equal.
+# Under ncas the slot next to the row holds only the short bmir and vbnc tracks, to keep
+# boostn away from the foldn track above it.
 TRACKS = {
     "tail": {"tsrc": 0, "frsrc": 1, "btailn": 2, "btailp": 2},
     "tailcas": {"tsrc": 0, "tail": 1, "frsrc": 2, "frgate": 3},
@@ -148,7 +150,7 @@ GATES = {
     "boost": {"foldn": 0, "fref": 1},
     "sink_a": {"vcmfb": 0, "frgate": 1},
     "sink_b": {"vcmfb": 0},
-    "ncas": {"boostn": 0, "bmirn": 1, "bmirp": 1, "vbnc": 1, "boostp": 2},
+    "ncas": {"bmirn": 0, "bmirp": 0, "vbnc": 0, "boostn": 1, "boostp": 2},
     "load": {"vbp": 0, "vbpc": 1},
 }
 
@@ -217,6 +219,11 @@ def build(spec):
 placed = {name: build(spec) for name, spec in ROWS.items()}
 
 
+def height(name):
+    """The tallest unit of a row, which sets its tie. MB5n and MB5p stand 0.5 um above the cascodes."""
+    return max(unit.w for unit in placed[name])
+
+
 def slot(table, net):
     return table[net] if net in table else table[swap(net)]
 
@@ -232,7 +239,7 @@ for name in ORDER:
     tie_top = bottom - 0.45
     if name in WELLS and previous in WELLS and WELLS[name] != WELLS[previous]:
         tie_top = min(tie_top, y0[previous] - 0.31 - WELL_GAP - 0.24)
-    y0[name] = tie_top - 1.0 - TIE - ROWS[name]["w"]
+    y0[name] = tie_top - 1.0 - TIE - height(name)
     bottom = y0[name] - 1.0 - PITCH * (len(set(GATES[name].values())) - 1) - 0.2
     previous = name
 y0["boost"] = y0["pair_b"]
@@ -240,7 +247,7 @@ Y_TOP, Y_BOTTOM = 0.0, bottom
 
 
 def tie_y(name):
-    return y0[name] + ROWS[name]["w"] + TIE
+    return y0[name] + height(name) + TIE
 
 
 def track_y(name, kind, net):
@@ -271,7 +278,7 @@ for name, units in placed.items():
         # strips up to the tie or onto their track
         for x, net in unit.strips():
             if net in rails:
-                rect(1, x - 0.08, base + unit.w - 0.1, x + 0.08, base + unit.w + TIE + 0.5)
+                rect(1, x - 0.08, base + unit.w - 0.1, x + 0.08, tie_y(name) + 0.5)
             else:
                 y = land(name, "sd", net, x)
                 square(1, x, y, 0.29)
@@ -306,7 +313,7 @@ for name in ORDER + ["boost"]:
         place(device(tie, w=f"{x2 - x1:.2f}u", l="1u"), x1, tie_y(name))
         if spec["kind"] == "p":
             u1, u2 = extent(group)
-            rect(PSD, u1 - 0.18, y0[name] - 0.3, u2 + 0.18, y0[name] + spec["w"] + 0.3)
+            rect(PSD, u1 - 0.18, y0[name] - 0.3, u2 + 0.18, y0[name] + height(name) + 0.3)
             well = wells.setdefault((WELLS[name], x1 < 0), [x1, y0[name], x2, tie_y(name) + 1.0])
             well[0], well[2] = min(well[0], x1, u1 - 0.07), max(well[2], x2, u2 + 0.07)
             well[1], well[3] = min(well[1], y0[name]), max(well[3], tie_y(name) + 1.0)
@@ -314,26 +321,9 @@ for x1, y1, x2, y2 in wells.values():
     rect(NWELL, x1 - 0.24, y1 - 0.31, x2 + 0.24, y2 + 0.24)
 
 
-# COMPENSATION CAPACITORS
-# One MIM per boost amplifier, above it in the room beside the input pair. Its Metal5
-# plate goes out to the vss riser, and its top plate comes down to a TopVia1 island
-# on the boostn riser.
-CAP, CAP_X, CAP_Y = 8.0, -17.0, y0["pair_a"] - 0.6
-ISLAND_Y, BASE_Y = CAP_Y - 1.9, CAP_Y + CAP / 2
-cap = device("cmim", w=f"{CAP}u", l=f"{CAP}u")
-for side in (1, -1):
-    place(cap, CAP_X if side > 0 else -CAP_X - CAP, CAP_Y)
-    island = side * -13.4
-    square(5, island, ISLAND_Y, 0.62)
-    square(TOP_VIA, island, ISLAND_Y, 0.42)
-    rect(6, island - 0.82, ISLAND_Y - 0.82, island + 0.82, CAP_Y + 1.0)
-    rect(5, side * -20.0, BASE_Y - 0.4, side * (CAP_X - 0.3), BASE_Y + 0.4)
-
-
 # RISERS
 # Metal3 columns that join the rows, given for the n side and mirrored, but for the
-# three on the replica's own nets. A stop is a track, a tie, a capacitor plate or an
-# edge of the cell.
+# three on the replica's own nets. A stop is a track, a tie or an edge of the cell.
 RISERS = [
     ("tsrc", -3.0, [("tail", "sd"), ("tailcas", "sd")]),
     ("tsrc", -6.5, [("tail", "sd"), ("tailcas", "sd")]),
@@ -344,10 +334,10 @@ RISERS = [
     ("btailn", -10.0, [("tail", "sd"), ("boost", "tie")]),
     ("foldn", -15.6, [("boost", "gate"), ("sink_a", "sd")]),
     ("bmirn", -14.5, [("boost", "sd"), ("ncas", "sd"), ("ncas", "gate")]),
-    ("boostn", -13.4, [("cap", ISLAND_Y), ("boost", "sd"), ("ncas", "sd"), ("ncas", "gate")]),
+    ("boostn", -13.4, [("boost", "sd"), ("ncas", "sd"), ("ncas", "gate")]),
     ("fref", -11.92, [("boost", "gate"), ("sink_a", "sd")]),
     ("vdda", -20.4, [("tail", "tie"), ("tailcas", "tie"), ("load", "tie")]),
-    ("vss", -19.8, [("cap", BASE_Y), ("sink_a", "tie"), ("sink_b", "tie"), ("ncas", "tie")]),
+    ("vss", -19.8, [("sink_a", "tie"), ("sink_b", "tie"), ("ncas", "tie")]),
     ("vbp", -19.2, [("tail", "gate"), ("load", "gate")]),
     ("vbpc", -18.6, [("tailcas", "gate"), ("load", "gate")]),
     ("vcmfb", -18.0, [("sink_a", "gate"), ("sink_b", "gate")]),
@@ -366,9 +356,6 @@ for net, x, stops in RISERS:
     for name, kind in stops:
         if name == "edge":
             y = kind
-        elif name == "cap":
-            y = kind
-            stack(x, y, 3, 5)
         elif kind == "tie":
             y = track_y(name, kind, net)
             stack(x, y, 1, 3)
