@@ -53,16 +53,24 @@ the change went into the schematics.
      - 30
      - 2.02, 8.5
      - 1.53, 6.4
+   * - Design
+     - Attempt 3 with the changes of the OTA's review (wider NMOS cascodes, balanced boost
+       mirror), OTA and CMFB extracted, from ``signoff run signoff/sagwake.toml``
+     - 30
+     - 1.95, 5.5 (mean -0.30, mean - 3 sigma -6.1)
+     - 1.49, 4.2 (mean -0.29, mean - 3 sigma -4.8)
 
-Attempt 3 is the design. The gain spread was never near its limit (1.9954 to 1.9979 over 30
-samples). The sink gates on vcmfb now carry about 5 pF, which cost the following, each checked
-at the three corners:
+Attempts 0 to 3 were run before the OTA was drawn, and give the upper bound only, which was
+the one at risk. With the review's changes the mean moved from about +2.4 mV to -0.3 mV. The
+gain spread was never near its limit (mean 1.9973, sigma 0.00065, 1.9959 to 1.9984 over the
+30 samples of the design). The sink gates on vcmfb now carry about 5 pF, which cost the
+following, each checked at the three corners:
 
 - The bias's vbn branch must charge that load through the precharge switch. With the replica
   branch at 20 uA bias_start read 474 ns at ss_cold against 400 ns. Doubling the branch gave
   333 ns.
 - With the stage powered down vcmfb had no DC path, and the stage testbench's operating point
-  at ss_cold failed (gmin and source stepping, then the transient fallback). The sinks are now
-  held off by an NMOS from vcmfb to vss gated by pwr_enb, in the top level.
-- Settling slowed from 53 to 72 ns at tt and from 50 to 87 ns at ss_cold with the larger Cc, against
-  150 ns.
+  at ss_cold failed. The whole-stage testbenches now start from ramped supplies (the
+  integration notes).
+- Settling slowed from 53 to 61 ns at tt and from 50 to 115 ns at ss_cold, against 150 ns,
+  with the larger Cc, the wider NMOS cascodes and the extracted core together.
