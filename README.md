@@ -55,7 +55,9 @@ The project's own rows on one wake-up at full swing, judged on 30 fixed-seed mis
 | Common mode two amplify phases later (mV) | within 15 | -0.29 | 1.49 | -4.76 | 4.18 |
 | Gain from the two later amplify phases | 1.98 to 2.02 | 1.9973 | 0.00065 | 1.9953 | 1.9992 |
 
-Each drawn cell has its own configuration of kind analog, in which signoff runs the kit's DRC deck, LVS and the extraction, and judges one row on that cell extracted (`signoff run signoff/sagwake_ota.toml`, `signoff run signoff/sagwake_cmfb.toml`). Both pass DRC with no error and match in LVS. The drawn OTA gives 63.6 to 66.8 dB of DC gain and the drawn CMFB 76.8 to 78.4 deg of common-mode phase margin there. `make rules` measures LU.b and the wide-metal spaces on both cells with the project's own script, and finds no violation. The layout note (doc/layout.rst) has the floorplans and pictures.
+Each drawn cell has its own configuration of kind analog, in which signoff runs the kit's DRC deck, LVS and the extraction, and judges one row on that cell extracted (`signoff run signoff/sagwake_ota.toml`, `signoff run signoff/sagwake_cmfb.toml`). Both pass DRC with no error and match in LVS. The drawn OTA gives 63.6 to 66.8 dB of DC gain there, and the drawn CMFB (with the OTA from its schematic) 77.3 to 79.3 deg of common-mode phase margin. The planted layout fault, a via stack left out of the CMFB script, fails LVS there. `make rules` measures LU.b and the wide-metal spaces on both cells with the project's own script, and finds no violation. The layout note (doc/layout.rst) has the floorplans and pictures.
+
+The planted circuit fault, the bias's start-up capacitor returned to vdda instead of vss, is caught by bias_ramp in the faults check of the same run.
 
 The crossings of the ranges (temperature and supply corners, passives against transistors, split supplies) are recorded in doc/crossings.rst, and the review cases in doc/design_review.rst. The stretch noise row is missed. The real-number model, the sequencer's own testbench and its OpenROAD flow are not built yet. Every open item is listed in `signoff/pending`.
 
