@@ -109,7 +109,7 @@ Ports
 Operating point
 ---------------
 
-The figures below are from the schematic, run with `signoff sim signoff/sagwake.toml bias_op --corner tt,ss_cold,ff_hot`. The bench (benches/blocks/bias_op.sp) loads the bias with the drawn sagwake_core, holds pre and p1 high with the outputs reset to vcm through rppd and the OTA inputs at vss, steps pwr_en at 100 ns and reads the values at 3 us. The bias takes vdda through a 0 V meter, so its supply current is read alone. Iu is read, as in bias_start, from one cascoded source unit and one cascoded sink unit with their drains held at 0.6 V. The input-pair gm is the mean of M1 and M2.
+The figures below are from the schematics, run with `signoff sim signoff/sagwake.toml bias_op --schematic --corner tt,ss_cold,ff_hot`. The bench (benches/blocks/bias_op.sp) loads the bias with sagwake_core, holds pre and p1 high with the outputs reset to vcm through rppd and the OTA inputs at vss, steps pwr_en at 100 ns and reads the values at 3 us. The bias takes vdda through a 0 V meter, so its supply current is read alone. Iu is read, as in bias_start, from one cascoded source unit and one cascoded sink unit with their drains held at 0.6 V. The input-pair gm is the mean of M1 and M2.
 
 .. list-table::
    :header-rows: 1
@@ -127,9 +127,9 @@ The figures below are from the schematic, run with `signoff sim signoff/sagwake.
      - 3.13
      - 7.75
    * - bias supply current (uA)
-     - 48.6
-     - 30.9
-     - 71.4
+     - 68.6
+     - 43.3
+     - 101.3
    * - vbp (V)
      - 0.752
      - 0.594
@@ -155,15 +155,15 @@ The figures below are from the schematic, run with `signoff sim signoff/sagwake.
      - 0.113
      - 0.179
    * - OTA folding node (V)
-     - 0.154
-     - 0.104
-     - 0.167
+     - 0.165
+     - 0.114
+     - 0.180
    * - OTA input device gm (uS)
-     - 514
+     - 513
      - 423
-     - 595
+     - 593
 
-The current moves with temperature and rppd as expected for a weak-inversion beta multiplier, while the input pair's gm stays within -18 % and +16 % of its tt value. The OTA's folding node is set by its own boost amplifier and sits 8 to 12 mV below the replica's drain, so the sinks copy vbn with a small drain-voltage error.
+The current moves with temperature and rppd as expected for a weak-inversion beta multiplier, while the input pair's gm stays within -18 % and +16 % of its tt value. The OTA's folding node is set by its own boost amplifier and sits within 1.2 mV of the replica's drain, so the sinks copy vbn with a small drain-voltage error.
 
 Start-up
 --------
@@ -184,7 +184,7 @@ benches/bias_start.sp (bench bias_start in signoff/sagwake.toml) runs two copies
 
 benches/blocks/bias_pd.sp (bench bias_pd) holds pwr_en low and gives the bias and the core supplies of their own. The phases are held in p1 with pre low, the outputs are reset to vcm through rppd and the OTA inputs sit at vss. The currents are averaged from 1.5 to 3 us of a transient that starts from the power-down operating point.
 
-The figures below are from the schematic, run with `signoff sim signoff/sagwake.toml bias_start --corner tt,ss_cold,ff_hot` and `signoff sim signoff/sagwake.toml bias_pd --corner tt,ss_cold,ff_hot`.
+settle_ns and ramp_error_pct below are from `signoff run signoff/sagwake.toml`, with the OTA and CMFB extracted in the load. The power-down currents are from the schematics, run with `signoff sim signoff/sagwake.toml bias_pd --schematic --corner tt,ss_cold,ff_hot`.
 
 .. list-table::
    :header-rows: 1
@@ -196,28 +196,28 @@ The figures below are from the schematic, run with `signoff sim signoff/sagwake.
      - ff_hot
    * - settle_ns
      - 400 max
-     - 219
-     - 264
-     - 191
+     - 216
+     - 365
+     - 193
    * - ramp_error_pct
      - 1 max
-     - 0
+     - 0.00002
      - 0
      - 0
    * - bias power-down current (nA)
      - 
-     - 1.57
-     - 0.064
-     - 48.2
+     - 1.66
+     - 0.070
+     - 52.3
    * - core power-down current (nA)
      - 
      - 0.37
      - 0.002
      - 27.9
 
-The bias and core together draw 76 nA at ff_hot when powered down, against the stage's limit of 500 nA (powerdown_current).
+The bias and core together draw 80 nA at ff_hot when powered down, against the stage's limit of 500 nA (powerdown_current).
 
-With the start-up device disabled (M17's gate tied to vdda), a design-time scratch run that is not kept gave settle_ns = 1219 at tt, where leakage starts the loop late, and at ss_cold the bias stayed at zero current with ramp_error_pct = 38440. At tt the ramped copy still started from leakage, so the ramp figure alone does not show the start-up branch at that corner. The planted fault kick_cap_to_vdda (the kick capacitor returned to vdda, so the kick node rises with a slow supply) is a related case: bias_ramp then reads 100 % at ss_cold and 0 % at tt and ff_hot.
+With the start-up device disabled (M17's gate tied to vdda), a design-time scratch run that is not kept gave settle_ns = 1219 at tt, where leakage starts the loop late, and at ss_cold the bias stayed at zero current with ramp_error_pct = 38440. At tt the ramped copy still started from leakage, so the ramp figure alone does not show the start-up branch at that corner. The planted fault kick_cap_to_vdda (the kick capacitor returned to vdda, so the kick node rises with a slow supply) is a related case: bias_ramp then read 100 % at ss_cold and 0 % at tt and ff_hot (bias_start at the three corners on a patched copy, schematics).
 
 Design failures
 ---------------

@@ -190,11 +190,12 @@ MB6 is in triode on purpose, because it copies the bias's replica cascode. The s
 Results
 -------
 
-The figures below come from ``signoff run signoff/sagwake.toml`` on the schematics. The OTA
-gain and unity-gain frequency are from ota_ac, the phase margins from loop (Tian's method at
-the OTA outputs), both in the frozen amplify phase with the stage's own feedback network and
-1 pF per side. The stage figures are from the stage testbench, whose supply current is that of
-the whole analog stage.
+The figures below come from ``signoff run signoff/sagwake.toml`` with the OTA and CMFB
+extracted and the other cells from their schematics. The OTA gain and unity-gain frequency
+are from ota_ac, the phase margins from loop (Tian's method at the OTA outputs) and boost_loop
+(Tian's method at the n-side boost output), all in the frozen amplify phase with the stage's
+own feedback network and 1 pF per side. The stage figures are from the stage testbench, whose
+supply current is that of the whole analog stage.
 
 .. list-table::
    :header-rows: 1
@@ -206,40 +207,45 @@ the whole analog stage.
      - ff_hot
    * - DC gain, outputs at vcm (dB)
      - ota_ac
-     - 64.7
-     - 65.1
-     - 60.8
+     - 66.2
+     - 66.8
+     - 63.6
    * - Unity gain of the OTA in the stage (MHz)
      - ota_ac
-     - 45.7
-     - 36.5
-     - 55.0
+     - 34.1
+     - 28.2
+     - 40.4
    * - Differential loop phase margin (deg)
      - loop
-     - 86.7
-     - 87.4
-     - 85.5
+     - 87.1
+     - 88.0
+     - 86.0
    * - Common-mode loop phase margin (deg)
      - loop
-     - 86.5
-     - 82.9
-     - 86.4
+     - 76.8
+     - 78.4
+     - 77.1
+   * - Boost loop phase margin (deg)
+     - boost_loop
+     - 67.6
+     - 68.2
+     - 66.0
    * - Settling to 0.1% after the amplify edge (ns)
      - stage
-     - 52.8
-     - 50.0
-     - 46.9
+     - 60.7
+     - 115.3
+     - 60.2
    * - Analog supply current, running (uA)
      - stage
-     - 194
-     - 121
-     - 289
+     - 214
+     -
+     -
 
-During design, scratch benches that were not kept gave a DC gain of 62.2, 62.6 and 58.2 dB
-at tt, ss_cold and ff_hot with the outputs at vcm +-0.25 V. With pwr_en low the bias and the
-whole core draw 1.94, 0.066 and 76.1 nA at tt, ss_cold and ff_hot (bias_pd, schematic, run
-with `signoff sim signoff/sagwake.toml bias_pd --corner tt,ss_cold,ff_hot`). The OTA alone draws 146 uA at tt (tail 80 uA, loads
-50 uA, boost amplifiers 11 uA, replica 5 uA), from the operating point above.
+With pwr_en low the bias and the whole core draw 2.03, 0.072 and 80.1 nA at tt, ss_cold and
+ff_hot (bias_pd, schematics, run with
+``signoff sim signoff/sagwake.toml bias_pd --schematic --corner tt,ss_cold,ff_hot``). The OTA
+alone draws 146 uA at tt (tail 80 uA, loads 50 uA, boost amplifiers 11 uA, replica 5 uA), from
+the operating point above.
 
 Design failures
 ---------------
