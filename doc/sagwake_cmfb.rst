@@ -29,7 +29,7 @@ Ports
    * - vcm
      - Common-mode reference
    * - vbn
-     - Sink bias, the reference level for vcmfb
+     - Precharge level of vcmfb, from the bias replica
    * - p1, p1b, p2, p2b
      - Phases and complements
    * - pre
