@@ -35,7 +35,7 @@ concrete cases through the specification and the circuit as built.
      - high
      - Sinks at L 2 um sized for a vdsat near 0.1 V, with offset bought by area. vbn comes from
        a replica sink whose drain sits at the folding-node voltage, and vcmfb drives about a
-       third of the sink current.
+       third of the sink current (now all of it, P5).
      - ota_gain and cm_error at every corner, offset_sigma from 30 mismatch samples, and the
        OTA operating-point table in the OTA note.
    * - R3
@@ -43,16 +43,17 @@ concrete cases through the specification and the circuit as built.
        with wcs passives reaches 123 to 163 ns against 150 ns.
      - high
      - Pair W/L 30/0.5 at 40 uA each, tail 80 uA.
-     - settling at every corner. The slow crossing (ss, 85 C, 1.08 V) belongs to the corner
-       work and is on the pending list.
+     - settling at every corner, and at the slow crossing ss_hot_low (ss, 85 C, 1.08 V) 72.4 ns
+       on the extracted core (``make crossings``, the crossings note).
    * - R4
      - Two stacked devices at 80 mV of vdsat are below 4 kT/q, so at 1.08 V and 85 C the
        output stack leaves saturation at full swing.
      - high
      - Stack devices at an inversion coefficient of 0.3 or less, folding node at the sink's
        vdsat plus 30 mV.
-     - gain and settling at full swing at every corner. The 1.08 V, 85 C crossing belongs to
-       the corner work and is on the pending list.
+     - gain and settling at full swing at every corner, and at the 1.08 V, 85 C crossings
+       ss_hot_low and ff_hot_low a stage gain of 1.9957 and 1.9929 on the extracted core
+       (``make crossings``, the crossings note). See also B3.
    * - R5
      - A short low pulse on en drops pwr_en but leaves the sequencer set, so ready returns at
        once with the bias restarting and the CMFB capacitors unprecharged.
