@@ -1,0 +1,351 @@
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from boost_probe import deck  # noqa: E402
+from measure import MeasureError, crossings, read_table, value_at  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+# BLOCK RUNS
+# deck, and the figures that the model takes from it
+BLOCKS = {
+    "ota_ac": ("benches/ota_ac.sp", ["gain_db", "unity_mhz"]),
+    "model_core": ("benches/model_core.sp", ["out_offset_mv", "cm_offset_mv", "node_ff", "slew_ua"]),
+    "caps": ("benches/blocks/caps.sp", ["csp_ff", "cfp_ff", "csn_ff", "cfn_ff"]),
+    "switch_ron": ("benches/blocks/switch_ron.sp", ["ron_mid_ohm"]),
+    "phase": ("benches/blocks/phase.sp", ["p1d_fall_ns"]),
+    "bias_start": ("benches/bias_start.sp", ["settle_ns"]),
+}
+
+# SCHEDULE
+# One wake-up with en just after a phi1 edge, then one level for each period. A level is
+# applied in the middle of the amplify phase before the one that shows it.
+PERIOD_NS = 500.0
+EN_RISE_NS = 540.5
+FIRST_OUTPUT_NS = 1990.5
+EDGE_NS = 5.0
+AGREEMENT_LEVELS_V = [0.25, -0.25, 0.125, -0.125, 0.05, -0.05, 0.0]
+LINEARITY_LEVELS_V = [round(0.025 * step, 4) for step in range(-12, 13)]
+OVERRANGE_LEVELS_V = [0.3, -0.3, 0.35, -0.35]
+SIMULATORS_TIMEOUT_S = 1800
+
+MODEL_SOURCES = ["model/sagwake_model.sv", "rtl/sagwake_seq.sv", "benches/model_levels.sv"]
+FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = ([-+0-9.eE]+)\s*$")
+# lines of an ngspice log that void its results
+SPICE_ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
+                         r"interrupted due to error|Timestep too small|no such vector|Unable to open input file",
+                         re.MULTILINE)
+SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+class ModelError(Exception):
+    pass
+
+
+def figures_of(text):
+    """Every "name = number" line of a run's output."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError:
+                continue
+    return found
+
+
+def spice_number(word):
+    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumkg])?", word.strip().lower())
+    if not match:
+        raise ModelError(f"{word} is not a SPICE number")
+    return float(match.group(1)) * SPICE_SCALE.get(match.group(2), 1.0)
+
+
+def element_value(path, name):
+    """Value of a two-terminal element, as the netlist or fixture gives it."""
+    with open(os.path.join(ROOT, path)) as handle:
+        for line in handle:
+            words = line.split()
+            if words and words[0].lower() == name.lower():
+                if len(words) < 4:
+                    raise ModelError(f"{name} in {path} has no value")
+                return spice_number(words[3])
+    raise ModelError(f"{path} has no element {name}")
+
+
+def run_ngspice(name, text, folder):
+    path = os.path.join(folder, f"{name}.cir")
+    with open(path, "w") as handle:
+        handle.write(text)
+    try:
+        done = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", f"{name}.cir"], cwd=folder, capture_output=True, text=True,
+                              env=dict(os.environ, ROOT=ROOT), timeout=SIMULATORS_TIMEOUT_S)
+    except subprocess.TimeoutExpired as error:
+        raise ModelError(f"{name} ran past {SIMULATORS_TIMEOUT_S} s") from error
+    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
+        handle.write(done.stdout + done.stderr)
+    if done.returncode != 0 or SPICE_ERROR.search(done.stdout + done.stderr):
+        raise ModelError(f"{name} failed, see {name}.log")
+    return done.stdout
+
+
+def block_figures(folder, header, netlist):
+    figures = {}
+    for name, (path, wanted) in BLOCKS.items():
+        with open(os.path.join(ROOT, path)) as handle:
+            found = figures_of(run_ngspice(name, deck(handle.read(), header, netlist), folder))
+        missing = [figure for figure in wanted if figure not in found]
+        if missing:
+            raise ModelError(f"{name} gave no {', '.join(missing)}")
+        figures.update({f"{name}.{figure}": found[figure] for figure in wanted})
+    return figures
+
+
+def model_parameters(blocks):
+    """The model's parameters from the block figures, in its own units."""
+    cs = (blocks["caps.csp_ff"] + blocks["caps.csn_ff"]) / 2 * 1e-15
+    cf = (blocks["caps.cfp_ff"] + blocks["caps.cfn_ff"]) / 2 * 1e-15
+    node = blocks["model_core.node_ff"] * 1e-15
+    a0 = 10 ** (blocks["ota_ac.gain_db"] / 20)
+    beta = cf / node
+
+    # the output offset at zero input, referred back to the OTA input
+    offset = blocks["model_core.out_offset_mv"] * 1e-3 * beta * (1 + 1 / (a0 * beta))
+    load = (element_value("benches/stage_fixture.inc", "cloadp")
+            + element_value("spice/sagwake.spice", "cwire_outp"))
+    return {
+        "A0_VV": a0,
+        "UNITY_HZ": blocks["ota_ac.unity_mhz"] * 1e6,
+        "SLEW_A": blocks["model_core.slew_ua"] * 1e-6,
+        "CS_F": cs,
+        "CF_F": cf,
+        "CNODE_F": node,
+        "CLOAD_F": load,
+        "RON_OHM": blocks["switch_ron.ron_mid_ohm"],
+        "OFFSET_V": offset,
+        "CM_OFFSET_V": blocks["model_core.cm_offset_mv"] * 1e-3,
+        "BIAS_START_NS": blocks["bias_start.settle_ns"],
+        "P1D_DELAY_NS": blocks["phase.p1d_fall_ns"],
+    }
+
+
+def schedule(levels):
+    """(time_ns, level) pairs: the first level from the start, each later one half a period before its sampling."""
+    if not levels:
+        raise ModelError("no input levels")
+    steps = [(0.0, levels[0])]
+    for index, level in enumerate(levels[1:]):
+        steps.append((FIRST_OUTPUT_NS - PERIOD_NS / 4 + index * PERIOD_NS - 0.5, level))
+    return steps
+
+
+def stop_ns(levels):
+    return FIRST_OUTPUT_NS + (len(levels) - 1) * PERIOD_NS + 60.0
+
+
+def write_levels(folder, levels):
+    steps = schedule(levels)
+    with open(os.path.join(folder, "levels.txt"), "w") as handle:
+        for time_ns, level in steps:
+            handle.write(f"{time_ns:.3f} {level:.6f}\n")
+    points = [f"0 {steps[0][1]:.6f}"]
+    for time_ns, level in steps[1:]:
+        points.append(f"{time_ns - EDGE_NS:.3f}n {points[-1].split()[1]}")
+        points.append(f"{time_ns:.3f}n {level:.6f}")
+    with open(os.path.join(folder, "levels.inc"), "w") as handle:
+        handle.write(f".param en_rise={EN_RISE_NS * 1e-9:.6e}\n")
+        handle.write(f".csparam stop_time={stop_ns(levels) * 1e-9:.6e}\n")
+        handle.write("vin vid_src 0 pwl(" + "\n+ ".join(points) + ")\n")
+
+
+def run_model(folder, parameters, levels, vdd):
+    """Model samples as (time_ns, sampled input, differential output), and its ready time."""
+    overrides = dict(parameters, VDD_V=vdd, EN_RISE_NS=EN_RISE_NS, STOP_NS=stop_ns(levels))
+    command = ["iverilog", "-g2012", "-o", "model.vvp", "-s", "model_levels"]
+    for name, value in overrides.items():
+        command += ["-P", f"model_levels.{name}={value:.9e}"]
+    command += [os.path.join(ROOT, source) for source in MODEL_SOURCES]
+    for step in (command, ["vvp", "-n", "model.vvp"]):
+        done = subprocess.run(step, cwd=folder, capture_output=True, text=True, timeout=SIMULATORS_TIMEOUT_S)
+        with open(os.path.join(folder, "model.log"), "a") as handle:
+            handle.write(done.stdout + done.stderr)
+        if done.returncode != 0 or "FATAL" in done.stdout + done.stderr:
+            raise ModelError(f"{step[0]} failed, see model.log")
+    return parse_model(done.stdout)
+
+
+def parse_model(text):
+    samples, ready, finished = [], [], False
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0] not in ("sample", "ready", "done"):
+            continue
+        try:
+            numbers = [float(word) for word in words[1:]]
+        except ValueError as error:
+            raise ModelError(f"unreadable model line: {line}") from error
+        if words[0] == "sample" and len(numbers) == 4:
+            samples.append(tuple(numbers[:3]))
+        elif words[0] == "ready" and len(numbers) == 1:
+            ready.append(numbers[0])
+        elif words[0] == "done" and len(numbers) == 1:
+            finished = True
+        else:
+            raise ModelError(f"unreadable model line: {line}")
+    if not finished:
+        raise ModelError("the model stopped before its end")
+    if not ready:
+        raise ModelError("the model never raised ready")
+    return samples, ready[0]
+
+
+def stage_samples(table, vddd, count):
+    """Stage samples at each phi2 falling edge from the first one after ready."""
+    time = table["time"]
+    half = vddd / 2
+    ready = crossings(time, table["v(ready)"], half, "rise")
+    if ready.size == 0:
+        raise MeasureError("ready never rises")
+    phi1_fall = crossings(time, table["v(phi1)"], half, "fall")
+    phi2_fall = crossings(time, table["v(phi2)"], half, "fall")
+    ends = phi2_fall[phi2_fall > ready[0]][:count]
+    if ends.size < count:
+        raise MeasureError(f"{ends.size} amplify phases after ready, {count} needed")
+    difference = table["v(outp)"] - table["v(outn)"]
+    inputs = table["v(inp)"] - table["v(inn)"]
+    samples = []
+    for end in ends:
+        sampled = phi1_fall[phi1_fall < end]
+        if sampled.size == 0:
+            raise MeasureError("no sampling phase before an amplify phase")
+        samples.append((float(end) * 1e9, value_at(time, inputs, float(sampled[-1])),
+                        value_at(time, difference, float(end))))
+    return samples, float(ready[0]) * 1e9
+
+
+def compare(model, stage, levels):
+    """Model output less stage output, sample by sample, once both are shown to sample the same levels."""
+    if len(model) < len(levels) or len(stage) < len(levels):
+        raise ModelError(f"{len(model)} model and {len(stage)} stage samples for {len(levels)} levels")
+    differences = []
+    for (model_ns, model_in, model_out), (stage_ns, stage_in, stage_out), level in zip(model, stage, levels):
+        if abs(model_ns - stage_ns) > 2.0:
+            raise ModelError(f"samples at {model_ns:.1f} and {stage_ns:.1f} ns do not line up")
+        if abs(model_in - level) > 2e-3 or abs(stage_in - level) > 5e-3:
+            raise ModelError(f"sampled inputs {model_in:.4f} and {stage_in:.4f} V differ from level {level} V")
+        differences.append(model_out - stage_out)
+    return differences
+
+
+def worst_mv(differences):
+    if not differences:
+        raise ModelError("no differences to judge")
+    return max(abs(value) for value in differences) * 1e3
+
+
+def closed_loop_gain(parameters):
+    ideal = (parameters["CS_F"] + parameters["CF_F"]) / parameters["CF_F"]
+    beta = parameters["CF_F"] / parameters["CNODE_F"]
+    return ideal / (1 + 1 / (parameters["A0_VV"] * beta))
+
+
+def fit(levels, outputs, ideal):
+    """Gain error against ideal (%) and integral nonlinearity against the best line (% of full scale)."""
+    inputs = np.asarray(levels, dtype=float)
+    values = np.asarray(outputs, dtype=float)
+    if inputs.size < 3 or np.ptp(inputs) == 0:
+        raise ModelError("a fit needs three or more distinct levels")
+    slope, intercept = np.polyfit(inputs, values, 1)
+    residual = values - (slope * inputs + intercept)
+    full_scale = ideal * np.ptp(inputs)
+    return (slope / ideal - 1) * 100, float(np.max(np.abs(residual)) / full_scale * 100)
+
+
+def overrange(levels, outputs, beyond, beyond_outputs):
+    """Largest departure past full scale from the line fitted within it, in % of that line's value there."""
+    if len(beyond) != len(beyond_outputs) or not beyond:
+        raise ModelError("no matching points past full scale")
+    slope, intercept = np.polyfit(np.asarray(levels, dtype=float), np.asarray(outputs, dtype=float), 1)
+    worst = 0.0
+    for level, output in zip(beyond, beyond_outputs):
+        line = slope * level + intercept
+        worst = max(worst, abs(output - line) / abs(line) * 100)
+    return worst
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--linearity", action="store_true")
+    arguments = parser.parse_args()
+    try:
+        folder, header, netlist = (os.environ[name] for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        vddd = float(os.environ.get("SIGNOFF_VDDD") or vdd)
+    except (KeyError, ValueError) as error:
+        print(f"model_bench: corner not given: {error}", file=sys.stderr)
+        return 1
+
+    try:
+        blocks = block_figures(folder, header, netlist)
+        parameters = model_parameters(blocks)
+
+        # transistors and model at the agreement levels, and past full scale for the linearity record
+        levels = AGREEMENT_LEVELS_V + (OVERRANGE_LEVELS_V if arguments.linearity else [])
+        write_levels(folder, levels)
+        with open(os.path.join(ROOT, "benches", "model_stage.sp")) as handle:
+            run_ngspice("model_stage", deck(handle.read(), header, netlist), folder)
+        table = read_table(os.path.join(folder, "model_stage.dat"),
+                           ["v(outp)", "v(outn)", "v(vcm)", "v(inp)", "v(inn)", "v(phi1)", "v(phi2)", "v(en)",
+                            "v(ready)"])
+        stage, stage_ready = stage_samples(table, vddd, len(levels))
+        model, model_ready = run_model(folder, parameters, levels, vdd)
+        differences = compare(model, stage, levels)
+        agreement = differences[:len(AGREEMENT_LEVELS_V)]
+        if arguments.linearity:
+            sweep_folder = os.path.join(folder, "sweep")
+            os.makedirs(sweep_folder, exist_ok=True)
+            write_levels(sweep_folder, LINEARITY_LEVELS_V)
+            sweep, _ = run_model(sweep_folder, parameters, LINEARITY_LEVELS_V, vdd)
+            if len(sweep) < len(LINEARITY_LEVELS_V):
+                raise ModelError("the model sweep gave too few samples")
+    except (OSError, ModelError, MeasureError) as error:
+        print(f"model_bench: {error}", file=sys.stderr)
+        return 1
+
+    # FIGURES
+    # Parameters and outputs below come from the real-number model, except those named stage.
+    for name, value in blocks.items():
+        print(f"# block {name} = {value:.6g}")
+    for name, value in parameters.items():
+        print(f"# model parameter {name} = {value:.6g}")
+    for level, (_, _, model_out), (_, _, stage_out) in zip(levels, model, stage):
+        print(f"# level {level:+.3f} V: model {model_out * 1e3:.3f} mV, stage {stage_out * 1e3:.3f} mV")
+    print(f"model_gain = {closed_loop_gain(parameters):.6f}")
+    print(f"model_ready_ns = {model_ready - EN_RISE_NS:.1f}")
+    print(f"stage_ready_ns = {stage_ready - EN_RISE_NS:.1f}")
+    print(f"wake_error_mv = {abs(agreement[0]) * 1e3:.4f}")
+    print(f"error_mv = {worst_mv(agreement):.4f}")
+    if arguments.linearity:
+        gain_error, inl = fit([sample[1] for sample in sweep], [sample[2] for sample in sweep], 2.0)
+        stage_outputs = [sample[2] for sample in stage]
+        count = len(AGREEMENT_LEVELS_V)
+        stage_gain_error, stage_inl = fit(AGREEMENT_LEVELS_V, stage_outputs[:count], 2.0)
+        print(f"model_gain_error_pct = {gain_error:.4f}")
+        print(f"model_inl_pct = {inl:.5f}")
+        print(f"stage_gain_error_pct = {stage_gain_error:.4f}")
+        print(f"stage_inl_pct = {stage_inl:.5f}")
+        beyond = overrange(AGREEMENT_LEVELS_V, stage_outputs[:count], OVERRANGE_LEVELS_V, stage_outputs[count:])
+        print(f"stage_overrange_pct = {beyond:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
