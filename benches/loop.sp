@@ -63,5 +63,13 @@ let cm_pm_deg = 180 + cm_phase_fc
 echo "cm_loop_db = $&cm_dc_db"
 echo "cm_fc_mhz = $&cm_fc_mhz"
 echo "cm_pm_deg = $&cm_pm_deg"
+
+* CURVES FOR THE DATASHEET
+set wr_singlescale
+set wr_vecnames
+setplot ac2
+wrdata loop_dm.dat dm_db dm_phase
+setplot ac4
+wrdata loop_cm.dat cm_db cm_phase
 .endc
 .end

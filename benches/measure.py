@@ -6,15 +6,15 @@ class MeasureError(Exception):
     pass
 
 
-def read_table(path, columns):
-    """Read a wrdata table (single time scale, vector names on the first line)."""
+def read_table(path, columns, scale="time"):
+    """Read a wrdata table (single scale, vector names on the first line)."""
     try:
         with open(path) as handle:
             header = handle.readline().split()
             rows = [line.split() for line in handle if line.strip()]
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error}") from error
-    missing = [name for name in ["time", *columns] if name not in header]
+    missing = [name for name in [scale, *columns] if name not in header]
     if missing:
         raise MeasureError(f"{path} lacks {', '.join(missing)}")
     try:
@@ -26,8 +26,8 @@ def read_table(path, columns):
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path} holds values that are not finite")
     if np.any(np.diff(data[:, 0]) < 0):
-        raise MeasureError(f"{path} has time running backwards")
-    return {name: data[:, header.index(name)] for name in ["time", *columns]}
+        raise MeasureError(f"{path} has {scale} running backwards")
+    return {name: data[:, header.index(name)] for name in [scale, *columns]}
 
 
 def crossings(time, signal, level, edge):

@@ -14,5 +14,11 @@ noise v(b_outp, b_outn) vgp_pin dec 20 1k 2G
 setplot noise2
 let out_uv = onoise_total*1e6
 echo "out_uv = $&out_uv"
+
+* density for the datasheet
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise.dat onoise_spectrum
 .endc
 .end

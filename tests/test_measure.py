@@ -158,3 +158,11 @@ def test_read_table_garbled(tmp_path):
 def test_read_table_missing_file(tmp_path):
     with pytest.raises(MeasureError):
         read_table(str(tmp_path / "absent.dat"), ["v(a)"])
+
+
+def test_read_table_frequency_scale(tmp_path):
+    path = write_table(tmp_path / "ac.dat", [" frequency dm_db", "1e3 60", "1e6 20"])
+    table = read_table(path, ["dm_db"], scale="frequency")
+    assert list(table["frequency"]) == [1e3, 1e6]
+    with pytest.raises(MeasureError):
+        read_table(path, ["dm_db"])
