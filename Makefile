@@ -11,7 +11,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all venv netlists seq layout rules pictures stage unit check test frozen-without-dc ota-op crossings clean
+.PHONY: all venv netlists seq layout rules pictures plots flow stage unit check test frozen-without-dc ota-op crossings linearity clean
 
 all: venv netlists seq layout
 
@@ -20,7 +20,7 @@ venv: $(VENV)/ready
 
 $(VENV)/ready:
 	python3 -m venv $(VENV)
-	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest klayout
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest klayout matplotlib
 	touch $@
 
 netlists: $(NETLISTS)
@@ -60,6 +60,17 @@ rules: layout venv
 pictures: layout venv
 	$(PYTHON) scripts/layout_png.py $(foreach cell,$(DRAWN),$(BUILD)/gds/$(cell).gds doc/$(cell)_layout.png)
 
+# Datasheet curves at tt, committed. The run's verdict is left to make check, and the script refuses
+# missing or partial data.
+PLOT_RUN := signoff sim signoff/sagwake.toml stage loop noise --corner tt -j 2
+plots: all
+	-$(PLOT_RUN) --out $(BUILD)/signoff/plots
+	$(PYTHON) scripts/datasheet_plots.py $(BUILD)/signoff/plots/spec --view extracted --run "$(PLOT_RUN)"
+
+# Sequencer through the stock OpenROAD flow, by hand (the flow bench runs it in CI)
+flow:
+	bash flow/run_flow.sh
+
 # Main job: the whole stage at the typical corner
 stage: all
 	signoff sim signoff/sagwake.toml stage --corner tt
@@ -94,6 +105,11 @@ crossings: all
 	    --out $(BUILD)/crossings/$$bench > $(BUILD)/crossings/$$bench.log 2>&1 || status=1; \
 	  cat $(BUILD)/crossings/$$bench.log; \
 	done; exit $$status
+
+# Record outside CI: gain error and integral nonlinearity, a fine sweep through the model and the
+# model bench's points on transistors, at every corner
+linearity: all
+	signoff sim signoff/sagwake.toml linearity --corner tt,ss_cold,ff_hot -j 3 --out $(BUILD)/linearity
 
 clean:
 	rm -rf $(BUILD)

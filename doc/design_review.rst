@@ -61,8 +61,9 @@ concrete cases through the specification and the circuit as built.
      - en low or rst_n low clears every sequencer flop asynchronously, so any low pulse
        restarts the whole wake-up with precharge.
      - The stage testbench pulses en low for 100 ns while running and holds wake_time and
-       wake_first_error on the wake-up that follows. The logic testbench is on the pending
-       list.
+       wake_first_error on the wake-up that follows. The logic testbench (logic_bench) gives
+       en low pulses of 1 ns to 1.2 us between and across phi1 edges, in precharge and while
+       ready is high, and checks that each restarts the wake-up with precharge.
    * - R6
      - While pre is high vbn also charges vcmfb, the sink gates, Cc and Cs, so a bias tested
        alone hides a slow start.
@@ -76,7 +77,8 @@ concrete cases through the specification and the circuit as built.
      - medium
      - ready is registered on the phi2 rising edge of the first amplify phase.
      - wake_time and wake_first_error are taken at the phi2 falling edge of the phase in which
-       ready rose.
+       ready rose. logic_bench checks that ready rises only on that phi2 edge, and the
+       datasheet gives the sampling instant.
    * - R8
      - The wake-up text and table differed by one clock period, and a single flop on the
        asynchronous en could go metastable.

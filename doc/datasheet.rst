@@ -1,0 +1,245 @@
+sagwake datasheet
+=================
+
+Design
+------
+
+sagwake is a duty-cycled, fully differential switched-capacitor amplifier with a gain of 2, for the current-sense channel of a power-management chip on IHP SG13G2. It runs from 1.08 to 1.32 V over -20 to 85 C on sg13_lv devices, drives 1 pF per side, and gives a valid output within 2 us of enable. Between conversions it is powered down.
+
+The stage is a flip-around amplifier with Cs = Cf (four 100 fF cap_cmim units each, bottom-plate sampling) around a folded-cascode OTA with a PMOS input pair and regulated NMOS cascodes. In phase 1 the OTA inputs are pulled to vss, the outputs are reset to vcm, and Cs and Cf both sample the input. In phase 2 Cf is flipped around the OTA and Cs returns to vcm, so the differential output is (Cs + Cf)/Cf times the sampled input. A Senderowicz switched-capacitor CMFB sets the output common mode through every NMOS sink of the OTA. A beta-multiplier bias on rppd with a start-up branch, transmission-gate switches, static phase drivers and a SystemVerilog wake-up sequencer complete the stage. The OTA and the CMFB form the drawn core.
+
+Changes from the published CMFB
+-------------------------------
+
+The published switched-capacitor CMFB of Senderowicz et al. (IEEE Journal of Solid-State Circuits, vol. 17, p. 1014, as summarised in Mixed Signal LSI, Summary of Chapters 12 and 13, section 6) places a capacitor from each output to the CMFB node and refreshes it with a switched capacitor charged between V_CM and V_ref, so that V_CMFB = (Vout+ + Vout-)/2 - V_CM + V_ref sets the OTA's tail current. We kept the loop and changed three things.
+
+- Headroom. At 1.08 V a PMOS pair at an input common mode of half the supply leaves no room for its tail source. The OTA inputs are therefore reset to vss and stay near ground in phase 2, and vcmfb drives the NMOS sinks of the folding nodes rather than the tail. V_ref is vbn from a replica sink in the bias whose drain sits at the folding-node voltage, so at balance vcmfb sits within a few mV of vbn and the output common mode within a fraction of a mV of vcm.
+- Capacitors. Cc (600 fF) and the refresh capacitor Cs (200 fF) are cap_cmim, not MOS or ideal capacitors. One plate of each sits at vbn or vcmfb, about 0.25 V, where a MOS capacitor is below threshold and its capacitance falls and varies with the voltage. The MIM capacitors are linear at every corner, and their plates are placed symmetrically about the core's axis.
+- Initialisation at wake-up. After power-down Cc holds no charge, and the published loop refreshes it by a quarter of the error per period, which takes about 16 periods to reach 1 %. While pre is high the CMFB's precharge switch holds vcmfb at vbn and phase 1 is held, so Cc and Cs are charged to vcm - vbn before the first amplify phase. The first output's common mode is within 0.72 mV of vcm at every corner.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - vdda
+     - supply
+     - Analog supply, 1.08 to 1.32 V
+   * - vddd
+     - supply
+     - Sequencer and phase drivers, equal to vdda
+   * - vss
+     - ground
+     - Ground of both supplies
+   * - inp, inn
+     - input
+     - Differential input at common mode vcm, 0.25 V differential full scale
+   * - outp, outn
+     - output
+     - Differential output, 0.5 V differential full scale, 1 pF per side
+   * - vcm
+     - input
+     - Common-mode reference, vdda/2
+   * - phi1, phi2
+     - input
+     - Two-phase non-overlapping clock, 2 MHz, 20 ns non-overlap
+   * - en
+     - input
+     - Wake request, asynchronous to the clock
+   * - rst_n
+     - input
+     - Sequencer reset, active low
+   * - ready
+     - output
+     - High from the first valid amplify phase on
+
+Wake-up timing
+--------------
+
+en powers the bias and the OTA through pwr_en and raises pre, which precharges the CMFB and holds phase 1. A two-flop synchroniser on the rising edge of phi1 releases pre at the second phi1 rising edge after en. ready is registered on the phi2 rising edge that starts the first amplify phase, and the first valid output must be taken at the falling edge of that phi2. A later output is valid at every phi2 falling edge while ready is high. en low or rst_n low clears every flop of the sequencer at once, drops pwr_en, pre and ready, and any low pulse on en therefore restarts the whole wake-up with precharge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time after en
+     - Event
+   * - 0
+     - pwr_en and pre rise, the bias starts, the CMFB capacitors are precharged
+   * - 193 to 365 ns
+     - Bias within 1 % (bias_start at the three corners)
+   * - 500 to 1000 ns
+     - pre falls at the second phi1 rising edge, first sampling phase
+   * - 750 to 1250 ns
+     - ready rises with phi2, first amplify phase
+   * - 980 to 1480 ns
+     - First valid output at phi2 falling
+
+The worst case, en just after a phi1 rising edge, gives ready 1220 to 1221 ns after en across the corners.
+
+Electrical characteristics
+--------------------------
+
+Every figure gives its source: extracted (the drawn OTA and CMFB extracted with capacitance, every other block from its schematic), schematic, or model. Figures marked CI are from ``signoff run signoff/sagwake.toml`` as run by ``.ci/run``. The amplify-phase figures take their operating point from a transient of the clocked stage in the same deck.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Source, run
+   * - OTA DC gain (dB)
+     - at least 55 (stretch 60)
+     - 66.2
+     - 66.8
+     - 63.6
+     - extracted, CI
+   * - OTA unity-gain frequency, stage load (MHz)
+     -
+     - 34.1
+     - 28.2
+     - 40.4
+     - extracted, CI
+   * - Differential loop phase margin (deg)
+     - at least 60
+     - 87.1
+     - 88.0
+     - 86.0
+     - extracted, CI
+   * - Common-mode loop phase margin (deg)
+     - at least 45
+     - 76.8
+     - 78.4
+     - 77.1
+     - extracted, CI
+   * - Boost loop phase margin (deg)
+     - at least 60
+     - 67.6
+     - 68.2
+     - 66.0
+     - extracted, CI
+   * - Stage gain
+     - 1.98 to 2.02
+     - 1.9973
+     - 1.9976
+     - 1.9953
+     - extracted, CI
+   * - Settling to 0.1 %, 0.5 V differential step (ns)
+     - at most 150
+     - 60.7
+     - 115.3
+     - 60.2
+     - extracted, CI
+   * - Enable to ready, worst wake-up (ns)
+     - at most 2000
+     - 1220
+     - 1221
+     - 1220
+     - extracted, CI
+   * - First output against its final value (%)
+     - at most 0.1
+     - 0.00002
+     - 0.00003
+     - 0.00008
+     - extracted, CI
+   * - Output common mode against vcm (mV)
+     - at most 15
+     - 0.10
+     - 0.72
+     - 0.12
+     - extracted, CI
+   * - Analog supply current, running (uA)
+     - at most 300 at tt
+     - 214
+     -
+     -
+     - extracted, CI
+   * - Analog supply current, powered down (nA)
+     - at most 500 at ff_hot
+     -
+     -
+     - 88
+     - extracted, CI
+   * - Input-referred offset sigma, 30 samples (mV)
+     - at most 3 at tt
+     - 1.64
+     -
+     -
+     - extracted, CI
+   * - Output noise, closed-loop bandwidth (uV rms)
+     - stretch, below 200 at tt
+     - 231 (missed)
+     -
+     -
+     - extracted, estimate from .noise, CI
+   * - Bias within 1 % after enable (ns)
+     - at most 400
+     - 216
+     - 365
+     - 193
+     - schematic, CI
+   * - Model against transistors, settled output (mV)
+     - at most 3
+     - 0.098
+     - 0.081
+     - 0.399
+     - model and extracted, CI
+   * - Gain error (%)
+     -
+     - -0.131
+     - -0.118
+     - -0.228
+     - extracted, ``make linearity``
+   * - Integral nonlinearity, full scale (%)
+     -
+     - 0.0017
+     - 0.0016
+     - 0.0078
+     - extracted, ``make linearity``
+
+The model and the linearity record are described in the model note, the mismatch spread of the common mode and gain in the common-mode spread note, and the ranges' crossings in the crossings note. The OTA note has the operating point of every OTA device.
+
+Curves
+------
+
+The curves are made by ``make plots`` (scripts/datasheet_plots.py) from the data of ``signoff sim signoff/sagwake.toml stage loop noise --corner tt -j 2``, extracted core, and each picture names that run.
+
+.. figure:: datasheet_wakeup.png
+
+   Wake-up with en just after a phi1 edge: differential output, en and ready, and the first valid output.
+
+.. figure:: datasheet_settling.png
+
+   One amplify phase of the alternating 0.25 V input, and its distance from the final value against the 0.1 % band.
+
+.. figure:: datasheet_loops.png
+
+   Loop gain and phase of the differential and common-mode loops in the amplify phase (Tian's method).
+
+.. figure:: datasheet_noise.png
+
+   Differential output noise density in the amplify phase (estimate from .noise).
+
+Sequencer
+---------
+
+The sequencer is 17 standard cells of the kit after the stock OpenROAD flow, on a 61 by 61 um die. Its own testbench, reset test and flow are described in the sequencer note.
+
+Layout
+------
+
+The core is drawn by two KLayout scripts from the kit's PCells. The OTA is 42.1 by 96.4 um and the CMFB 42.7 by 34.6 um. The layout note has the floorplans and the matching.
+
+.. figure:: sagwake_ota_layout.png
+
+   sagwake_ota
+
+.. figure:: sagwake_cmfb_layout.png
+
+   sagwake_cmfb

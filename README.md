@@ -24,7 +24,7 @@ In phase 1 the OTA inputs are pulled to vss, the outputs are reset to vcm, and t
 
 ## Results
 
-Figures from `signoff run signoff/sagwake.toml` at the three corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C, wcs passives) and ff_hot (1.32 V, 85 C, bcs passives). Every figure is from the extracted core (sagwake_ota and sagwake_cmfb, capacitance only) with the bias, switches, capacitor array, phase drivers and sequencer from their schematics. The frozen amplify-phase figures (OTA gain, phase margins, boost loop, noise) take their operating point from a transient of the clocked stage in the same deck.
+Figures from `signoff run signoff/sagwake.toml` at the three corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C, wcs passives) and ff_hot (1.32 V, 85 C, bcs passives). Every figure is from the extracted core (sagwake_ota and sagwake_cmfb, capacitance only) with the bias, switches, capacitor array, phase drivers and sequencer from their schematics, except the model's row, which compares the real-number model with that stage. The frozen amplify-phase figures (OTA gain, phase margins, boost loop, noise) take their operating point from a transient of the clocked stage in the same deck.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- |
@@ -44,6 +44,7 @@ Figures from `signoff run signoff/sagwake.toml` at the three corners of the spec
 | Output noise, estimate from .noise (uV rms) | stretch, below 200 at tt | 231 (missed) | | |
 | Bias within 1% after enable (ns) | at most 400 | 216 | 365 | 193 |
 | Bias error after a slow supply ramp (%) | at most 1 | 0.00002 | 0 | 0 |
+| Real-number model against the stage, settled differential output (mV) | at most 3 | 0.098 | 0.081 | 0.399 |
 
 The stage testbench wakes the stage three times: en just after a phi1 edge, en just before one, and after a 100 ns low pulse on en while running. At tt ready came 1220 ns, 780 ns and 1110 ns after en, and the first outputs were within 0.00002% of the output two amplify phases later, with their common mode within 0.07 mV of vcm.
 
@@ -57,9 +58,19 @@ The project's own rows on one wake-up at full swing, judged on 30 fixed-seed mis
 
 Each drawn cell has its own configuration of kind analog, in which signoff runs the kit's DRC deck, LVS and the extraction, and judges one row on that cell extracted (`signoff run signoff/sagwake_ota.toml`, `signoff run signoff/sagwake_cmfb.toml`). Both pass DRC with no error and match in LVS. The drawn OTA gives 63.6 to 66.8 dB of DC gain there, and the drawn CMFB (with the OTA from its schematic) 77.3 to 79.3 deg of common-mode phase margin. The planted layout fault, a via stack left out of the CMFB script, fails LVS there. `make rules` measures LU.b and the wide-metal spaces on both cells with the project's own script, and finds no violation. The layout note (doc/layout.rst) has the floorplans and pictures.
 
-The planted circuit fault, the bias's start-up capacitor returned to vdda instead of vss, is caught by bias_ramp in the faults check of the same run.
+The same run judges the sequencer (testbench logic, RTL inside the model, and the Yosys netlist in the reset test) and its OpenROAD flow (testbench flow), each once:
 
-The crossings of the ranges (temperature and supply corners, passives against transistors, split supplies) are recorded in doc/crossings.rst, and the review cases in doc/design_review.rst. The stretch noise row is missed. The real-number model, the sequencer's own testbench and its OpenROAD flow are not built yet. Every open item is listed in `signoff/pending`.
+| Row | Limit | Figure |
+| --- | --- | --- |
+| Failed checks of the sequencer testbench around the model (23971 checks) | 0 | 0 |
+| Unknown outputs in the reset test (32054 samples each on RTL and netlist) | 0 | 0 |
+| Routing violations | 0 | 0 |
+| Setup slack, slow and fast corners, 5 % derate (ns) | at least 0 | 189.24, 189.56 |
+| Hold slack, slow and fast corners, 5 % derate (ns) | at least 0 | 0.796, 0.304 |
+
+Three planted faults are caught in the faults check of the same run: the bias's start-up capacitor returned to vdda instead of vss (bias_ramp), the feedback capacitors sampling vcm instead of the input (model_agreement, since the block runs that set the model's parameters give the same figures with it), and pre released one phi1 edge early (logic_bench). The fourth, in the CMFB layout, fails LVS in the CMFB's own configuration (above).
+
+The crossings of the ranges (temperature and supply corners, passives against transistors, split supplies) are recorded in doc/crossings.rst, and the review cases in doc/design_review.rst. The real-number model, its parameters and the linearity record are in doc/sagwake_model.rst, the sequencer's testbenches and flow in doc/sagwake_seq.rst, and the datasheet in doc/datasheet.rst. The stretch noise row is missed, and it is the only item in `signoff/pending`.
 
 ## Getting started
 
@@ -70,9 +81,9 @@ make stage      # builds every netlist and runs the whole stage at tt, printing 
 bash .ci/run    # installs what is missing, builds everything, runs the unit tests and sign-off
 ```
 
-The project needs the sign-off command `signoff` (read `signoff help`), xschem, ngspice, Yosys, KLayout, Magic and netgen, Python 3 with venv, and the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk). `make venv` puts NumPy, pytest and KLayout's Python module in a virtual environment under build/, since the system's python3 may refuse pip. Only a last line of `SIGNOFF PASS` is signed off. The current verdict of the models configuration is `SIGNOFF OPEN`, which means that everything that fails is on the pending list.
+The project needs the sign-off command `signoff` (read `signoff help`), xschem, ngspice, Yosys, KLayout, Magic, netgen, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow), Python 3 with venv, and the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk). `make venv` puts NumPy, pytest, Matplotlib and KLayout's Python module in a virtual environment under build/, since the system's python3 may refuse pip. Only a last line of `SIGNOFF PASS` is signed off. The current verdict of the models configuration is `SIGNOFF OPEN`, which means that everything that fails is on the pending list.
 
-The test command is `make test`: it runs the unit tests of the measurement code (`make unit`), the project's own layout rule check on both drawn cells (`make rules`) and `signoff run` on every configuration in `signoff/` (`make check`). Records that CI does not run are make targets: `make crossings`, `make ota-op`, `make frozen-without-dc` and `make pictures`.
+The test command is `make test`: it runs the unit tests of the measurement code (`make unit`), the project's own layout rule check on both drawn cells (`make rules`) and `signoff run` on every configuration in `signoff/` (`make check`). Records that CI does not run are make targets: `make crossings`, `make linearity`, `make ota-op`, `make frozen-without-dc`, `make pictures` and `make plots` (the datasheet's curves). `make flow` runs the sequencer's flow alone.
 
 ## Layout of the repository
 
@@ -82,12 +93,14 @@ The test command is `make test`: it runs the unit tests of the measurement code 
 | spice/ | The top level `sagwake.spice`: switch network, analog stage and the whole stage with its logic |
 | layout/ | The KLayout scripts that draw sagwake_ota and sagwake_cmfb into build/gds |
 | rtl/ | The wake-up sequencer `sagwake_seq.sv` |
-| scripts/ | Synthesis and typing scripts of the sequencer, the layout rule check and the layout pictures |
-| benches/ | ngspice testbenches of the rows, their fixtures, the stage testbench's measurement code and the boost loop's probe script |
+| model/ | The real-number model `sagwake_model.sv` |
+| flow/ | The sequencer's OpenROAD flow script, its configuration, constraints and corner timing |
+| scripts/ | Synthesis and typing scripts of the sequencer, the layout rule check, the layout pictures and the datasheet's curves |
+| benches/ | ngspice testbenches of the rows, their fixtures and measurement code, the boost loop's probe script, the model testbench, the sequencer's Icarus testbenches and the flow's figures |
 | benches/blocks/ | Block testbenches for the notes in doc/, run by hand with `signoff sim` (no row uses them) |
 | signoff/ | The models configuration, the drawn cells' own configurations, the locked limits (a copy) and the pending list |
 | crossings/ | The configuration of the crossings, kept out of signoff/ so that CI does not run it |
-| doc/ | Block notes, the layout, crossings and common-mode spread notes, the design review table and the integration notes |
-| tests/ | Unit tests of the measurement code, planted faults in tests/faults/, and in tests/cases/ the listed run of the amplify-phase testbenches without their DC helpers |
+| doc/ | The datasheet, block notes, the model and sequencer notes, the layout, crossings and common-mode spread notes, the design review table and the integration notes |
+| tests/ | Unit tests of the measurement code and the model, planted faults in tests/faults/, and in tests/cases/ the listed run of the amplify-phase testbenches without their DC helpers |
 
 The netlists and GDS are built by make and are never committed. The sequencer is synthesised by Yosys to the kit's standard cells, and its gate netlist is simulated on the kit's transistor netlists inside every whole-stage testbench.
