@@ -340,6 +340,16 @@ module logic_tb;
     rst_n = 1'b1;
   endtask
 
+  task automatic wake_with_clock_held(input real from_ns, input real until_ns);
+    next_period();
+    at(start_ns + 100.0);
+    en = 1'b1;
+    hold_clock(start_ns + from_ns, start_ns + until_ns);
+    await_outputs(3);
+    #100.0;
+    sleep();
+  endtask
+
   task automatic hold_clock(input real from_ns, input real until_ns);
     at(from_ns);
     clock_held = 1'b1;
@@ -440,20 +450,8 @@ module logic_tb;
     // CLOCK STOPPED WITH EN HIGH
     // The clock stops at the next slot after it is held, and holds and releases keep off the
     // slot boundaries.
-    next_period();
-    at(start_ns + 100.0);
-    en = 1'b1;
-    hold_clock(start_ns + 300.0, start_ns + 2990.0);   // precharge, before the first phi1 edge
-    await_outputs(3);
-    #100.0;
-    sleep();
-    next_period();
-    at(start_ns + 100.0);
-    en = 1'b1;
-    hold_clock(start_ns + 600.0, start_ns + 2590.0);   // precharge, after the first phi1 edge
-    await_outputs(3);
-    #100.0;
-    sleep();
+    wake_with_clock_held(300.0, 2990.0);               // precharge, before the first phi1 edge
+    wake_with_clock_held(600.0, 2590.0);               // precharge, after the first phi1 edge
     next_period();
     at(start_ns + 100.0);
     en = 1'b1;
