@@ -320,7 +320,8 @@ def main():
         return 1
 
     # FIGURES
-    # Parameters and outputs below come from the real-number model, except those named stage.
+    print("# model_* figures are from the real-number model, stage_* from the transistors with the core as"
+          " signoff gives it, and error_mv is the model's settled output less the transistors'")
     for name, value in blocks.items():
         print(f"# block {name} = {value:.6g}")
     for name, value in parameters.items():
