@@ -1,4 +1,5 @@
 import argparse
+import concurrent.futures
 import os
 import re
 import subprocess
@@ -34,6 +35,8 @@ AGREEMENT_LEVELS_V = [0.25, -0.25, 0.125, -0.125, 0.05, -0.05, 0.0]
 LINEARITY_LEVELS_V = [round(0.025 * step, 4) for step in range(-12, 13)]
 OVERRANGE_LEVELS_V = [0.3, -0.3, 0.35, -0.35]
 SIMULATORS_TIMEOUT_S = 1800
+# Block runs and the stage run need nothing of each other, so they share a small pool, one thread each.
+WORKERS = 4
 
 MODEL_SOURCES = ["model/sagwake_model.sv", "rtl/sagwake_seq.sv", "benches/model_levels.sv"]
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = ([-+0-9.eE]+)\s*$")
@@ -96,11 +99,25 @@ def run_ngspice(name, text, folder):
     return done.stdout
 
 
-def block_figures(folder, header, netlist):
-    figures = {}
-    for name, (path, wanted) in BLOCKS.items():
+def run_all(runs, folder):
+    """Every (name, deck text) run in the pool; their outputs by name, or the first failure raised."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        started = {name: pool.submit(run_ngspice, name, text, folder) for name, text in runs}
+        return {name: future.result() for name, future in started.items()}
+
+
+def block_runs(header, netlist):
+    runs = []
+    for name, (path, _) in BLOCKS.items():
         with open(os.path.join(ROOT, path)) as handle:
-            found = figures_of(run_ngspice(name, deck(handle.read(), header, netlist), folder))
+            runs.append((name, deck(handle.read(), header, netlist)))
+    return runs
+
+
+def block_figures(outputs):
+    figures = {}
+    for name, (_, wanted) in BLOCKS.items():
+        found = figures_of(outputs[name])
         missing = [figure for figure in wanted if figure not in found]
         if missing:
             raise ModelError(f"{name} gave no {', '.join(missing)}")
@@ -293,14 +310,15 @@ def main():
         return 1
 
     try:
-        blocks = block_figures(folder, header, netlist)
-        parameters = model_parameters(blocks)
-
-        # transistors and model at the agreement levels, and past full scale for the linearity record
+        # block runs and the transistor stage, at the agreement levels and past full scale for the
+        # linearity record
         levels = AGREEMENT_LEVELS_V + (OVERRANGE_LEVELS_V if arguments.linearity else [])
         write_levels(folder, levels)
         with open(os.path.join(ROOT, "benches", "model_stage.sp")) as handle:
-            run_ngspice("model_stage", deck(handle.read(), header, netlist), folder)
+            stage_run = ("model_stage", deck(handle.read(), header, netlist))
+        outputs = run_all(block_runs(header, netlist) + [stage_run], folder)
+        blocks = block_figures(outputs)
+        parameters = model_parameters(blocks)
         table = read_table(os.path.join(folder, "model_stage.dat"),
                            ["v(outp)", "v(outn)", "v(vcm)", "v(inp)", "v(inn)", "v(phi1)", "v(phi2)", "v(en)",
                             "v(ready)"])
