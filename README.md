@@ -81,7 +81,7 @@ make stage      # builds every netlist and runs the whole stage at tt, printing 
 bash .ci/run    # installs what is missing, builds everything, runs the unit tests and sign-off
 ```
 
-The project needs the sign-off command `signoff` (read `signoff help`), xschem, ngspice, Yosys, KLayout, Magic, netgen, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow), Python 3 with venv, and the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk). `make venv` puts NumPy, pytest, Matplotlib and KLayout's Python module in a virtual environment under build/, since the system's python3 may refuse pip. Only a last line of `SIGNOFF PASS` is signed off. The current verdict of the models configuration is `SIGNOFF OPEN`, which means that everything that fails is on the pending list.
+The project needs the sign-off command `signoff` (read `signoff help`), xschem, ngspice, Yosys, KLayout, Magic, netgen, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow), Python 3 with venv, and the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk). `make venv` puts NumPy, pytest, Matplotlib and KLayout's Python module in a virtual environment under build/, since the system's python3 may refuse pip. Only a last line of `SIGNOFF PASS` is signed off. All three configurations now end in `SIGNOFF PASS`. The stretch noise row is missed, and a stretch row gates nothing.
 
 The test command is `make test`: it runs the unit tests of the measurement code (`make unit`), the project's own layout rule check on both drawn cells (`make rules`) and `signoff run` on every configuration in `signoff/` (`make check`). Records that CI does not run are make targets: `make crossings`, `make linearity`, `make ota-op`, `make frozen-without-dc`, `make pictures` and `make plots` (the datasheet's curves). `make flow` runs the sequencer's flow alone.
 
