@@ -14,7 +14,7 @@ Changes from the published CMFB
 The published switched-capacitor CMFB of Senderowicz et al. (IEEE Journal of Solid-State Circuits, vol. 17, p. 1014, as summarised in Mixed Signal LSI, Summary of Chapters 12 and 13, section 6) places a capacitor from each output to the CMFB node and refreshes it with a switched capacitor charged between V_CM and V_ref, so that V_CMFB = (Vout+ + Vout-)/2 - V_CM + V_ref sets the OTA's tail current. We kept the loop and changed three things.
 
 - Headroom. At 1.08 V a PMOS pair at an input common mode of half the supply leaves no room for its tail source. The OTA inputs are therefore reset to vss and stay near ground in phase 2, and vcmfb drives the NMOS sinks of the folding nodes rather than the tail. V_ref is vbn from a replica sink in the bias whose drain sits at the folding-node voltage, so at balance vcmfb sits within a few mV of vbn and the output common mode within a fraction of a mV of vcm.
-- Capacitors. Cc (600 fF) and the refresh capacitor Cs (200 fF) are cap_cmim, not MOS or ideal capacitors. One plate of each sits at vbn or vcmfb, about 0.25 V, where a MOS capacitor is below threshold and its capacitance falls and varies with the voltage. The MIM capacitors are linear at every corner, and their plates are placed symmetrically about the core's axis.
+- Capacitors. Cc (600 fF) and the refresh capacitor Cs (200 fF) are cap_cmim, not MOS or ideal capacitors. One plate of each sits at vbn or vcmfb, about 0.25 V, where a MOS capacitor is below threshold and its capacitance falls and varies with the voltage. The MIM capacitors are linear at every corner, and the two sides are placed symmetrically about the CMFB cell's centre line.
 - Initialisation at wake-up. After power-down Cc holds no charge, and the published loop refreshes it by a quarter of the error per period, which takes about 16 periods to reach 1 %. While pre is high the CMFB's precharge switch holds vcmfb at vbn and phase 1 is held, so Cc and Cs are charged to vcm - vbn before the first amplify phase. The first output's common mode is within 0.72 mV of vcm at every corner.
 
 Ports
