@@ -40,10 +40,9 @@ WORKERS = 4
 
 MODEL_SOURCES = ["model/sagwake_model.sv", "rtl/sagwake_seq.sv", "benches/model_levels.sv"]
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = ([-+0-9.eE]+)\s*$")
-# lines of an ngspice log that void its results
-SPICE_ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
-                         r"interrupted due to error|Timestep too small|no such vector|Unable to open input file",
-                         re.MULTILINE)
+# An ngspice run is refused on its exit code, an error line or a stalled transient. Every deck's
+# figures are also required to be present, which catches a measure that found no event.
+SPICE_FAILED = re.compile(r"(?im)^\s*(error|fatal)\b(?!\s*=)|timestep too small|interrupted")
 SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
@@ -94,7 +93,7 @@ def run_ngspice(name, text, folder):
         raise ModelError(f"{name} ran past {SIMULATORS_TIMEOUT_S} s") from error
     with open(os.path.join(folder, f"{name}.log"), "w") as handle:
         handle.write(done.stdout + done.stderr)
-    if done.returncode != 0 or SPICE_ERROR.search(done.stdout + done.stderr):
+    if done.returncode != 0 or SPICE_FAILED.search(done.stdout + done.stderr):
         raise ModelError(f"{name} failed, see {name}.log")
     return done.stdout
 

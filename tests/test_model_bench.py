@@ -165,3 +165,14 @@ def test_overrange_known_answer_and_order():
     assert model_bench.overrange(levels, outputs, [-0.3, 0.3], [-0.597, 0.594]) == pytest.approx(1.0)
     with pytest.raises(ModelError):
         model_bench.overrange(levels, outputs, [0.3], [])
+
+
+@pytest.mark.parametrize("log, failed", [
+    ("gain_db = 66.2\nerror_mv = 0.1\n", False),
+    ("Error: no such vector outp\n", True),
+    ("  error: bias_start measure missed its event\n", True),
+    ("doAnalyses: TRAN:  Timestep too small; time = 1e-9\n", True),
+    ("Simulation interrupted due to error!\n", True),
+])
+def test_spice_failures(log, failed):
+    assert bool(model_bench.SPICE_FAILED.search(log)) == failed
