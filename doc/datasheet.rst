@@ -70,7 +70,7 @@ en powers the bias and the OTA through pwr_en and raises pre, which precharges t
    * - 0
      - pwr_en and pre rise, the bias starts, the CMFB capacitors are precharged
    * - 193 to 365 ns
-     - Bias within 1 % (bias_start at the three corners)
+     - Bias within 1 % (bias_start at the three corners, CI)
    * - 500 to 1000 ns
      - pre falls at the second phi1 rising edge, first sampling phase
    * - 750 to 1250 ns
@@ -78,7 +78,7 @@ en powers the bias and the OTA through pwr_en and raises pre, which precharges t
    * - 980 to 1480 ns
      - First valid output at phi2 falling
 
-The worst case, en just after a phi1 rising edge, gives ready 1220 to 1221 ns after en across the corners.
+The worst case, en just after a phi1 rising edge, gives ready 1220 to 1221 ns after en across the corners (stage testbench, extracted core, CI). The other rows of the table are the sequencer's design timing at 2 MHz.
 
 Electrical characteristics
 --------------------------
@@ -229,12 +229,12 @@ The curves are made by ``make plots`` (scripts/datasheet_plots.py) from the data
 Sequencer
 ---------
 
-The sequencer is 17 standard cells of the kit after the stock OpenROAD flow, on a 61 by 61 um die. Its own testbench, reset test and flow are described in the sequencer note.
+The sequencer is 17 standard cells of the kit after the stock OpenROAD flow (flow testbench, CI), on a 61 by 61 um die. Its own testbench, reset test and flow are described in the sequencer note.
 
 Layout
 ------
 
-The core is drawn by two KLayout scripts from the kit's PCells. The OTA is 42.1 by 96.4 um and the CMFB 42.7 by 34.6 um. The layout note has the floorplans and the matching.
+The core is drawn by two KLayout scripts from the kit's PCells. The OTA is 42.1 by 96.4 um and the CMFB 42.7 by 34.6 um, as drawn by ``make layout``. The layout note has the floorplans and the matching.
 
 .. figure:: sagwake_ota_layout.png
 

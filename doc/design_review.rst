@@ -28,7 +28,9 @@ concrete cases through the specification and the circuit as built.
      - ota_ac, loop and noise print the operating point they used and give no figure when the
        output common mode is more than 50 mV from vcm. Without the DC helpers
        (``make frozen-without-dc``, at tt) ota_ac and loop gave no figure, because the outputs
-       sat at 1.16 V, 0.56 V above vcm, with the OTA inputs at 0.53 V.
+       sat at 1.16 V, 0.56 V above vcm, with the OTA inputs at 0.53 V. The model testbench
+       takes the model's A0 and unity-gain frequency from ota_ac on this fixture, and its
+       summing node and slew current from model_core, which adds a held copy to it.
    * - R2
      - Sinks sized for offset alone run at a vdsat near 0.27 V, which leaves them in triode at
        the folding node, costs about 30 dB of gain and moves the common mode.

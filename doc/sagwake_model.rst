@@ -154,6 +154,11 @@ Linearity
 
 No point failed. The model's nonlinearity is zero because the model has no swing limit or gain compression. Its sweep therefore shows only the gain error, and the nonlinearity of the stage is taken from the transistor points. The stage compresses above full scale, most at ff_hot, where the output at 0.35 V is 1.1 mV short of the line. That is the limit of the model's use: past full scale the model overstates the output by up to 1.6 mV (ff_hot, 0.35 V).
 
+Run time
+--------
+
+The block runs and the transistor stage need nothing of each other, so the testbench runs them in a pool of four, one ngspice thread each, and the model after them. When it ran them one after another, the planted fault on model_agreement alone took 14.5 minutes of CI at ss_cold, and the clean-clone CI took 27 min 45 s. With the pool the same CI took 21 min 5 s and the figures were unchanged.
+
 Use in chip simulations
 -----------------------
 
