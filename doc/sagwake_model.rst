@@ -157,7 +157,7 @@ No point failed. The model's nonlinearity is zero because the model has no swing
 Run time
 --------
 
-The block runs and the transistor stage need nothing of each other, so the testbench runs them in a pool of four, one ngspice thread each, and the model after them. When it ran them one after another, the planted fault on model_agreement alone took 14.5 minutes of CI at ss_cold, and the clean-clone CI took 27 min 45 s. With the pool the same CI took 21 min 5 s and the figures were unchanged.
+The block runs and the transistor stage need nothing of each other, so the testbench runs them in a pool of four, one ngspice thread each, and the model after them. When it ran them one after another, the planted fault on model_agreement took 14.5 minutes of CI, and the clean-clone CI took 27 min 45 s. With the pool the same CI took 21 min 5 s and the figures were unchanged.
 
 Use in chip simulations
 -----------------------
