@@ -84,6 +84,17 @@ def settle_time(time, signal, start, end, tolerance):
     return min(exit_time, end) - start
 
 
+def overshoot(time, signal, start, end):
+    """Largest excursion of signal past its value at end, in the direction of the step from
+    start, as a fraction of that step. A monotonic approach gives 0."""
+    final = value_at(time, signal, end)
+    step = final - value_at(time, signal, start)
+    if step == 0:
+        raise MeasureError("the step is zero, so an overshoot is undefined")
+    window = (time >= start) & (time <= end)
+    return max(0.0, float(np.max(np.sign(step) * (signal[window] - final))) / abs(step))
+
+
 def stage_figures(table, vddd, reference_phases=2, tolerance=1e-3):
     """Figures of the stage testbench.
 
@@ -144,6 +155,8 @@ def stage_figures(table, vddd, reference_phases=2, tolerance=1e-3):
     gain = np.polyfit(inputs, outputs, 1)[0]
     settle = [settle_time(time, differential, start, end, tolerance) * 1e9
               for start, end, _, _ in alternating]
+    overshoot_pct = [overshoot(time, differential, start, end) * 100
+                     for start, end, _, _ in alternating]
     cm_error = first_cm + [abs(value_at(time, common, end)) * 1e3 for _, end, _, _ in alternating]
 
     # analog current over whole periods of the alternating run
@@ -155,6 +168,7 @@ def stage_figures(table, vddd, reference_phases=2, tolerance=1e-3):
     figures = {
         "gain": float(gain),
         "settle_ns": max(settle),
+        "overshoot_pct": max(overshoot_pct),
         "ready_ns": max(ready_ns),
         "first_error_pct": max(first_error),
         "cm_error_mv": max(cm_error),

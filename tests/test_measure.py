@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
-from measure import MeasureError, crossings, read_table, settle_time, stage_figures  # noqa: E402
+from measure import MeasureError, crossings, overshoot, read_table, settle_time, stage_figures  # noqa: E402
 
 VDDD = 1.2
 PERIOD = 500e-9
@@ -19,7 +19,7 @@ def square(time, start, width):
 
 
 def synthetic_stage(gain=2.0, tau=10e-9, wake_errors=(0.002, 0.005), wake_cm=(0.003, 0.008),
-                    current=150e-6, ready_delay=(1220e-9, 780e-9)):
+                    current=150e-6, ready_delay=(1220e-9, 780e-9), overshoots=(0.0, 0.0)):
     """A stage run as the testbench sees it, with known figures."""
     time = np.arange(0, 10e-6, STEP)
     phi1 = square(time, 10e-9, 230e-9)
@@ -36,7 +36,7 @@ def synthetic_stage(gain=2.0, tau=10e-9, wake_errors=(0.002, 0.005), wake_cm=(0.
     differential = np.zeros_like(time)
     common = np.zeros_like(time)
     first_phases = [wake + delay for wake, delay in zip(wakes, ready_delay)]
-    for start in np.arange(260e-9, 10e-6, PERIOD):
+    for number, start in enumerate(np.arange(260e-9, 10e-6, PERIOD)):
         # held from the end of phase 2 until phase 1 resets it
         inside = (time >= start) & (time < start + 250e-9)
         sampled = vid[np.searchsorted(time, start - 30e-9)]
@@ -45,7 +45,10 @@ def synthetic_stage(gain=2.0, tau=10e-9, wake_errors=(0.002, 0.005), wake_cm=(0.
             if start < ready_time < start + 230e-9:
                 target *= 1 - error
                 common[inside] = cm
-        differential[inside] = target * (1 - np.exp(-(time[inside] - start) / tau))
+        elapsed = time[inside] - start
+        # a bump past the final value near 8 tau, the phases taking the two sizes in turn
+        bump = overshoots[number % 2] * np.exp(-((elapsed - 8 * tau) / (2 * tau)) ** 2)
+        differential[inside] = target * (1 - np.exp(-elapsed / tau) + bump)
     vcm = np.full_like(time, 0.6)
     return {
         "time": time,
@@ -71,6 +74,15 @@ def test_stage_known_answers():
     assert figures["first_error_pct"] == pytest.approx(0.5, abs=0.01)
     assert figures["cm_error_mv"] == pytest.approx(8, abs=0.05)
     assert figures["idd_ua"] == pytest.approx(150, abs=0.1)
+
+
+def test_stage_overshoot_in_both_orders():
+    forward = stage_figures(synthetic_stage(overshoots=(0.02, 0.005)), VDDD)
+    backward = stage_figures(synthetic_stage(overshoots=(0.005, 0.02)), VDDD)
+    # the 2 % bump less the exponential's own 100 exp(-8) % still to go at its peak
+    assert forward["overshoot_pct"] == pytest.approx(2.0 - 100 * math.exp(-8), abs=0.005)
+    assert backward["overshoot_pct"] == pytest.approx(2.0 - 100 * math.exp(-8), abs=0.005)
+    assert stage_figures(synthetic_stage(), VDDD)["overshoot_pct"] == pytest.approx(0, abs=1e-3)
 
 
 def test_stage_gain_scales():
@@ -130,6 +142,26 @@ def test_settle_time_of_a_falling_step():
     time = np.arange(0, 300e-9, 0.1e-9)
     signal = -0.5 * (1 - np.exp(-time / 20e-9))
     assert settle_time(time, signal, 0, 299e-9, 1e-3) == pytest.approx(20e-9 * math.log(1e3), rel=1e-3)
+
+
+def test_overshoot_rising_and_falling():
+    time = np.arange(0, 230e-9, 0.1e-9)
+    ringing = 1 - np.exp(-time / 10e-9) * np.cos(2 * np.pi * time / 80e-9)
+    peak = np.max(ringing) - ringing[-1]
+    assert overshoot(time, 0.5 * ringing, 0, time[-1]) == pytest.approx(peak, rel=1e-3)
+    assert overshoot(time, -0.5 * ringing, 0, time[-1]) == pytest.approx(peak, rel=1e-3)
+    assert 0.02 < peak < 0.05
+
+
+def test_overshoot_of_a_monotonic_step_is_zero():
+    time = np.arange(0, 230e-9, 0.1e-9)
+    assert overshoot(time, -0.5 * (1 - np.exp(-time / 10e-9)), 0, time[-1]) == 0
+
+
+def test_overshoot_of_a_flat_signal_fails():
+    time = np.arange(0, 230e-9, 0.1e-9)
+    with pytest.raises(MeasureError):
+        overshoot(time, np.full_like(time, 0.3), 0, time[-1])
 
 
 def write_table(path, lines):
