@@ -86,9 +86,13 @@ check: all
 
 test: unit rules check
 
-# OTA operating-point table at tt, for the OTA note
+# OTA operating-point tables for the OTA note, from the drawn OTA at three output points. The
+# tables are collected in corner order, and a corner that failed leaves no table, so cat fails.
+OTA_OP := $(BUILD)/ota_op
 ota-op: all
-	signoff sim signoff/sagwake.toml ota_op --corner tt --schematic
+	signoff sim signoff/sagwake.toml ota_op --corner tt,ss_cold,ff_hot -j 2 --out $(OTA_OP)
+	cat $(foreach corner,tt ss_cold ff_hot,$(OTA_OP)/spec/ota_op/$(corner)/ota_op.rst) > $(OTA_OP)/ota_op_tables.rst
+	cat $(OTA_OP)/ota_op_tables.rst
 
 # Listed run outside CI: the amplify-phase testbenches without their DC helpers
 frozen-without-dc: all

@@ -22,24 +22,30 @@ def logical_lines(text):
     return lines
 
 
-def probe_subckt(netlist, cell="sagwake_ota", net="boostn", name="sagwake_ota_probe"):
-    """The cell as a new subcircuit whose MOS gates on net move to net_gate, both brought out as ports."""
+def subckt(netlist, cell, error=ProbeError):
+    """The .subckt line of cell and the logical lines up to its .ends."""
     lines = logical_lines(netlist)
     starts = [index for index, line in enumerate(lines)
-              if line.split()[:2] and [word.lower() for word in line.split()[:2]] == [".subckt", cell.lower()]]
+              if [word.lower() for word in line.split()[:2]] == [".subckt", cell.lower()]]
     if len(starts) != 1:
-        raise ProbeError(f"the netlist defines {cell} {len(starts)} times")
-    ends = [index for index in range(starts[0] + 1, len(lines)) if lines[index].split()[:1] and
-            lines[index].split()[0].lower() == ".ends"]
-    if not ends:
-        raise ProbeError(f"{cell} has no .ends")
-    ports = lines[starts[0]].split()[2:]
+        raise error(f"the netlist defines {cell} {len(starts)} times")
+    for index in range(starts[0] + 1, len(lines)):
+        words = lines[index].split()
+        if words and words[0].lower() == ".ends":
+            return lines[starts[0]], lines[starts[0] + 1:index]
+    raise error(f"{cell} has no .ends")
+
+
+def probe_subckt(netlist, cell="sagwake_ota", net="boostn", name="sagwake_ota_probe"):
+    """The cell as a new subcircuit whose MOS gates on net move to net_gate, both brought out as ports."""
+    header, inside = subckt(netlist, cell)
+    ports = header.split()[2:]
     gate = f"{net}_gate"
     if any(word.lower() in (net.lower(), gate.lower()) for word in ports):
         raise ProbeError(f"{net} is a port of {cell}, so it cannot be split inside")
 
     body, moved, others = [], 0, 0
-    for line in lines[starts[0] + 1:ends[0]]:
+    for line in inside:
         words = line.split()
         is_mos = len(words) > 5 and words[0][0].lower() in "xm" and words[5].lower() in MOS_MODELS
         if is_mos and words[2].lower() == net.lower():
