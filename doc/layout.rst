@@ -12,32 +12,43 @@ sagwake_ota
 
 .. image:: sagwake_ota_layout.png
 
-Every device is split into one-finger units, which LVS merges again. The rows, from the top:
+Every device is split into one-finger units, which LVS merges again. The finger orders below
+are for the left half, from the row's end to the centre line. The right half is its mirror image,
+with the two devices of every pair exchanged (M1 and M2, M9 and M11, MB4n and MB4p). The rows,
+from the top:
 
-- tail source (16 units on vbp) with the boost tails MB1n and MB1p at the ends and the replica
-  source MB8 on the centre line, then the tail cascode row on vbpc with MB9
-- the input pair in its own well on the tail node, as two rows for a two-dimensional common
-  centroid (D M1 M2 M2 M1 M1 M2 D above D M2 M1 M1 M2 M2 M1 D)
+- the tail source, 12 units on vbp, with the boost tails MB1n and MB1p at the ends and the
+  replica source MB8 on the centre line (D MB1n MT x6), then the tail cascode row, 12 units on
+  vbpc with MB9 (D MTC x6)
+- the input pair, 12 units each, in its own well on the tail node, as two rows for a
+  two-dimensional common centroid (D M1 M1 M2 M2 M1 M1 above D M2 M2 M1 M1 M2 M2)
 - beside the pair, each boost amplifier's pair in its own well
-- the sinks on vcmfb, 26 units at L 2 um in two interdigitated rows with MB7 on the centre line
-- the NMOS cascodes M7 and M8, 20 units interdigitated in groups of two and three so that both
-  centroids lie within 0.1 um of the centre line, with MB6 on the centre line and the boost
-  mirrors at the ends
-- the PMOS loads M3 and M4 interdigitated in the middle of the last row, flanked by the
-  cascodes M5 and M6
+- the sinks on vcmfb, 30 units of 5/1 um in two interdigitated rows of 14 and 16, with MB7, of
+  the same size, on the centre line (D M9 M9 M11 M11 M9 M9 M11 above
+  D M11 M11 M9 M9 M11 M11 M9 M9)
+- the NMOS cascodes M7 and M8, 36 units in groups of three to six (MB5n MB4n D, then M7 x3,
+  M8 x6, M7 x5, M8 x4), with MB6 on the centre line and the boost mirrors at the ends. Both
+  centroids lie 0.05 um from the centre line.
+- the PMOS loads M3 and M4, 18 units interdigitated in the middle of the last row
+  (M3 M3 M4 M4 M3 M4 M4 M4 M4), flanked by the cascodes M5 and M6, 18 units
+  (D0.5 M5 x4 M6 x5 D0.5 D)
 
-Each row has dummies at its ends and a tie along it. The cell is 42.1 by 96.4 um (4057 um2).
+Each row has dummies at its ends and a tie along it. The last two rows set the width of the
+cell, which is 56.5 by 86.4 um (4880 um2).
 
 sagwake_cmfb
 ------------
 
 .. image:: sagwake_cmfb_layout.png
 
-The two Cc capacitors (600 fF) run along the bottom, with their Metal5 bottom plates joined
-across the centre line as vcmfb. The switch band sits on the centre line above them, NMOS
-below PMOS so that each transmission gate closes on Metal1, and the two Cs capacitors (200 fF)
-sit on either side of it. The precharge switch MP is turned by 90 degrees onto the centre line.
-The cell is 42.7 by 34.6 um (1477 um2).
+The two Cc capacitors (9 by 9 um, 123 fF) run along the bottom, with their Metal5 bottom plates
+joined across the centre line as vcmfb. The switch band sits on the centre line above them, NMOS
+below PMOS so that each transmission gate closes on Metal1, and the two Cs capacitors (6.5 by
+6.5 um, 64 fF) sit on either side of it. The precharge switch MP is turned by 90 degrees onto the
+centre line. The Cs bottom plate faces the Cc bottom plate over a run of only 2.9 um, so the
+wide-metal space of the first layout (below) does not apply. The Cs top plates sit 1.69 um
+above the Cc top plates, just over the TopMetal1 space of 1.64 um (TM1.b). The cell is 30.2 by
+18.2 um (550 um2).
 
 Checks
 ------
@@ -65,14 +76,14 @@ each bound.
      - match
      - match
    * - Extracted wiring capacitance (fF, signoff pex)
-     - 445
-     - 47
+     - 444
+     - 32
    * - LU.b and wide-metal violations (make rules)
      - 0
      - 0
 
 The figures are from ``signoff run signoff/sagwake_ota.toml``,
-``signoff run signoff/sagwake_cmfb.toml --only drc,lvs,pex`` and ``make rules``.
+``signoff run signoff/sagwake_cmfb.toml`` and ``make rules`` on the resized cells.
 
 Not checked: antenna ratios (signoff does not run the antenna rules), and metal density, which
 belongs to the level above.

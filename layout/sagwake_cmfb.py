@@ -74,7 +74,7 @@ def place(cell, x, y, mirror=False, rotate=False):
 
 
 # DEVICES
-CC, CS = 20.0, 11.5  # MIM sides of Cc and Cs
+CC, CS = 9.0, 6.5  # MIM sides of Cc and Cs
 nmos_wide = device("nmos", w="1u", l="0.13u", ng="1")
 nmos_narrow = device("nmos", w="0.5u", l="0.13u", ng="1")
 pmos = device("pmos", w="2u", l="0.13u", ng="1")
@@ -93,7 +93,7 @@ Y_P1, Y_P2 = Y_NMOS - 0.785, Y_NMOS - 0.335
 Y_P2B, Y_P1B = Y_PMOS + 2.335, Y_PMOS + 2.785
 Y_LOW, Y_HIGH = Y_NMOS + 1.35, Y_NMOS + 1.85  # between the rows: vbn bus and plate stacks, vcm bus
 Y_ISLAND_C, Y_ISLAND_S = Y0 + 0.56, Y0 + 4.0  # TopVia1 islands of the Cc and Cs top plates
-X_CS, Y_CS = 8.0, Y0 + 1.3  # Cs plate 0.7 um above the Cc plate, since both are wider than 10 um
+X_CS, Y_CS = 8.0, Y0 + 0.9  # Cs top plate 1.69 um above the Cc top plate, for TM1.b
 X_MF, X_ME, X_TGA, X_TGC, X_PTAP = 0.8, 2.11, 3.6, 4.91, 6.3  # left edges of the actives
 X_ISLAND_S = 6.6
 

@@ -18,7 +18,7 @@ PITCH = 0.6      # track pitch
 GAP = 0.5        # Activ gap between units that share no strip
 TIE = 0.6        # active edge to tie
 WELL_GAP = 2.4   # between wells on different nets, for NW.b1 and NBL.d
-XT = 20.8        # ties on vdda and vss run from -XT to XT
+XT = 28.0        # ties on vdda and vss run from -XT to XT
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -78,7 +78,7 @@ DEVICES = {
     "M3": ("p", 10, 1, "srcn", "vbp", "vdda"),
     "M5": ("p", 10, 0.5, "outn", "vbpc", "srcn"),
     "M7": ("n", 5, 0.5, "outn", "boostn", "foldn"),
-    "M9": ("n", 10, 2, "foldn", "vcmfb", "vss"),
+    "M9": ("n", 5, 1, "foldn", "vcmfb", "vss"),
     "MB1n": ("p", 10, 1, "btailn", "vbp", "vdda"),
     "MB2n": ("p", 4, 1, "boostn", "foldn", "btailn"),
     "MB3n": ("p", 4, 1, "bmirn", "fref", "btailn"),
@@ -87,7 +87,7 @@ DEVICES = {
     "MB8": ("p", 10, 1, "frsrc", "vbp", "vdda"),
     "MB9": ("p", 10, 0.5, "frgate", "vbpc", "frsrc"),
     "MB6": ("n", 5, 0.5, "frgate", "vbnc", "fref"),
-    "MB7": ("n", 10, 2, "fref", "frgate", "vss"),
+    "MB7": ("n", 5, 1, "fref", "frgate", "vss"),
 }
 PAIRS = [("M1", "M2"), ("M3", "M4"), ("M5", "M6"), ("M7", "M8"), ("M9", "M11"), ("vgp", "vgn")]
 PAIRS += [(stem + "n", stem + "p") for stem in ("fold", "out", "src", "boost", "btail", "bmir")]
@@ -112,17 +112,18 @@ for name in list(DEVICES):
 # the axis. The boost row is a block on the left, ending at x = end, and its mirror.
 ROWS = {
     "tail": dict(kind="p", w=10, l=1, rail="vdda", centre="MB8",
-                 left="D MB1n MT MT' MT MT' MT MT' MT MT'"),
+                 left="D MB1n MT MT' MT MT' MT MT'"),
     "tailcas": dict(kind="p", w=10, l=0.5, rail="vdda", centre="MB9",
-                    left="D MTC MTC' MTC MTC' MTC MTC' MTC MTC'"),
-    "pair_a": dict(kind="p", w=5, l=0.5, rail="tail", left="D M1' M2 M2'"),
-    "pair_b": dict(kind="p", w=5, l=0.5, rail="tail", left="D M2' M1 M1'"),
-    "boost": dict(kind="p", w=4, l=1, rail="btailn", left="D MB2n' MB3n D", end=-8.9),
-    "sink_a": dict(kind="n", w=10, l=2, rail="vss", centre="MB7", left="D M9' M11 M11' M9 M9' M11"),
-    "sink_b": dict(kind="n", w=10, l=2, rail="vss", left="D M11' M9 M9' M11 M11' M9 M9'"),
+                    left="D MTC MTC' MTC MTC' MTC MTC'"),
+    "pair_a": dict(kind="p", w=5, l=0.5, rail="tail", left="D M1 M1' M2 M2' M1 M1'"),
+    "pair_b": dict(kind="p", w=5, l=0.5, rail="tail", left="D M2 M2' M1 M1' M2 M2'"),
+    "boost": dict(kind="p", w=4, l=1, rail="btailn", left="D MB2n' MB3n D", end=-10.7),
+    "sink_a": dict(kind="n", w=5, l=1, rail="vss", centre="MB7", left="D M9 M9' M11 M11' M9 M9' M11"),
+    "sink_b": dict(kind="n", w=5, l=1, rail="vss", left="D M11 M11' M9 M9' M11 M11' M9 M9'"),
     "ncas": dict(kind="n", w=5, l=0.5, rail="vss", centre="MB6",
-                 left="MB5n' MB4n' D M7 M7' M8 M8' M8 M7 M7' M8 M8' M8"),
-    "load": dict(kind="p", w=10, l=1, rail="vdda", left="D0.5 M5 M5' M6 M6' M5 D0.5 D M3 M4 M4' M3 M3'"),
+                 left="MB5n' MB4n' D M7 M7' M7 M8 M8' M8 M8' M8 M8' M7 M7' M7 M7' M7 M8 M8' M8 M8'"),
+    "load": dict(kind="p", w=10, l=1, rail="vdda",
+                 left="D0.5 M5 M5' M5 M5' M6 M6' M6 M6' M6 D0.5 D M3 M3' M4 M4' M3 M4' M4 M4' M4"),
 }
 
 # Metal2 track slots over the active (drains and sources) and under it (gates).
@@ -331,16 +332,16 @@ RISERS = [
     ("foldn", -0.6, [("pair_a", "sd"), ("pair_b", "sd"), ("sink_a", "sd"), ("sink_b", "sd"), ("ncas", "sd")]),
     ("vgp", -5.5, [("edge", Y_TOP), ("pair_a", "gate"), ("pair_b", "gate")]),
     ("outn", -1.2, [("ncas", "sd"), ("load", "sd"), ("edge", Y_BOTTOM)]),
-    ("btailn", -10.0, [("tail", "sd"), ("boost", "tie")]),
-    ("foldn", -15.6, [("boost", "gate"), ("sink_a", "sd")]),
-    ("bmirn", -14.5, [("boost", "sd"), ("ncas", "sd"), ("ncas", "gate")]),
-    ("boostn", -13.4, [("boost", "sd"), ("ncas", "sd"), ("ncas", "gate")]),
-    ("fref", -11.92, [("boost", "gate"), ("sink_a", "sd")]),
-    ("vdda", -20.4, [("tail", "tie"), ("tailcas", "tie"), ("load", "tie")]),
-    ("vss", -19.8, [("sink_a", "tie"), ("sink_b", "tie"), ("ncas", "tie")]),
-    ("vbp", -19.2, [("tail", "gate"), ("load", "gate")]),
-    ("vbpc", -18.6, [("tailcas", "gate"), ("load", "gate")]),
-    ("vcmfb", -18.0, [("sink_a", "gate"), ("sink_b", "gate")]),
+    ("btailn", -11.8, [("tail", "sd"), ("boost", "tie")]),
+    ("foldn", -17.4, [("boost", "gate"), ("sink_a", "sd")]),
+    ("bmirn", -16.3, [("boost", "sd"), ("ncas", "sd"), ("ncas", "gate")]),
+    ("boostn", -15.2, [("boost", "sd"), ("ncas", "sd"), ("ncas", "gate")]),
+    ("fref", -13.72, [("boost", "gate"), ("sink_a", "sd")]),
+    ("vdda", -27.6, [("tail", "tie"), ("tailcas", "tie"), ("load", "tie")]),
+    ("vss", -27.0, [("sink_a", "tie"), ("sink_b", "tie"), ("ncas", "tie")]),
+    ("vbp", -26.4, [("tail", "gate"), ("load", "gate")]),
+    ("vbpc", -25.8, [("tailcas", "gate"), ("load", "gate")]),
+    ("vcmfb", -25.2, [("sink_a", "gate"), ("sink_b", "gate")]),
 ]
 RISERS += [(swap(net), -x, stops) for net, x, stops in RISERS]
 RISERS += [

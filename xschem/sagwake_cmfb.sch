@@ -17,19 +17,19 @@ C {ipin.sym} -400 -530 0 0 {name=p10 lab=p2}
 C {ipin.sym} -400 -500 0 0 {name=p11 lab=p2b}
 C {ipin.sym} -400 -470 0 0 {name=p12 lab=pre}
 T {OUTPUT SENSE CAPACITORS} 0 -860 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 -750 0 0 {name=C1 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 -750 0 0 {name=C1 model=cap_cmim w=9u l=9u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -780 0 1 {name=l13 lab=outp}
 C {lab_pin.sym} 0 -720 0 1 {name=l14 lab=vcmfb}
-T {Cc, 600 fF at tt, holds vcm - vbn, large against the sink gates for the first output} -20 -700 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 -750 0 0 {name=C2 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+T {Cc, 123 fF at tt, holds vcm - vbn, small since it loads the output in p2} -20 -700 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 -750 0 0 {name=C2 model=cap_cmim w=9u l=9u m=1 spiceprefix=X}
 C {lab_pin.sym} 200 -780 0 1 {name=l15 lab=outn}
 C {lab_pin.sym} 200 -720 0 1 {name=l16 lab=vcmfb}
 T {Cc on outn, matches C1} 180 -700 0 0 0.2 0.2 {}
 T {REFRESH CAPACITOR P} 0 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 -500 0 0 {name=C3 model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 -500 0 0 {name=C3 model=cap_cmim w=6.5u l=6.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -530 0 1 {name=l17 lab=topp}
 C {lab_pin.sym} 0 -470 0 1 {name=l18 lab=botp}
-T {Cs, 200 fF at tt, refreshed in p1} -20 -450 0 0 0.2 0.2 {}
+T {Cs, 64 fF at tt, refreshed in p1} -20 -450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 150 -400 0 0 {name=MAp l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 170 -430 0 1 {name=l19 lab=topp}
 C {lab_pin.sym} 130 -400 0 0 {name=l20 lab=p1}
@@ -67,7 +67,7 @@ C {lab_pin.sym} 470 -220 0 1 {name=l41 lab=vcmfb}
 C {lab_pin.sym} 470 -250 0 1 {name=l42 lab=vss}
 T {0.5 um, low injection on vcmfb} 430 -200 0 0 0.2 0.2 {}
 T {REFRESH CAPACITOR N} 700 -620 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 700 -500 0 0 {name=C4 model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 700 -500 0 0 {name=C4 model=cap_cmim w=6.5u l=6.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 700 -530 0 1 {name=l43 lab=topn}
 C {lab_pin.sym} 700 -470 0 1 {name=l44 lab=botn}
 T {Cs on outn, matches C3} 680 -450 0 0 0.2 0.2 {}

@@ -16,75 +16,75 @@ C {ipin.sym} -400 -560 0 0 {name=p9 lab=vbnc}
 C {ipin.sym} -400 -500 0 0 {name=p11 lab=vcmfb}
 T {PORTS} -400 -860 0 0 0.2 0.2 {}
 T {TAIL AND INPUT PAIR} 0 -860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -800 0 0 {name=MT l=1u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -800 0 0 {name=MT l=1u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -770 0 1 {name=l12 lab=tsrc}
 C {lab_pin.sym} 180 -800 0 0 {name=l13 lab=vbp}
 C {lab_pin.sym} 220 -830 0 1 {name=l14 lab=vdda}
 C {lab_pin.sym} 220 -800 0 1 {name=l15 lab=vdda}
-T {tail, 16 units, 80 uA} 180 -750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -800 0 0 {name=MTC l=0.5u w=160u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {tail, 12 units, 60 uA} 180 -750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -800 0 0 {name=MTC l=0.5u w=120u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -770 0 1 {name=l16 lab=tail}
 C {lab_pin.sym} 380 -800 0 0 {name=l17 lab=vbpc}
 C {lab_pin.sym} 420 -830 0 1 {name=l18 lab=tsrc}
 C {lab_pin.sym} 420 -800 0 1 {name=l19 lab=vdda}
 T {tail cascode, tail vds as in the loads} 380 -750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -650 0 0 {name=M1 l=0.5u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -650 0 0 {name=M1 l=0.5u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -620 0 1 {name=l20 lab=foldn}
 C {lab_pin.sym} -20 -650 0 0 {name=l21 lab=vgp}
 C {lab_pin.sym} 20 -680 0 1 {name=l22 lab=tail}
 C {lab_pin.sym} 20 -650 0 1 {name=l23 lab=tail}
-T {input pair, bulk on tail in its own well} -20 -600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -650 0 0 {name=M2 l=0.5u w=30u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {input pair, 30 uA at gm/Id near 17, bulk on tail in its own well} -20 -600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -650 0 0 {name=M2 l=0.5u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -620 0 1 {name=l24 lab=foldp}
 C {lab_pin.sym} 380 -650 0 0 {name=l25 lab=vgn}
 C {lab_pin.sym} 420 -680 0 1 {name=l26 lab=tail}
 C {lab_pin.sym} 420 -650 0 1 {name=l27 lab=tail}
 T {second half of the pair, matches M1} 380 -600 0 0 0.2 0.2 {}
 T {PMOS LOADS} 800 -860 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -800 0 0 {name=M3 l=1u w=50u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -800 0 0 {name=M3 l=1u w=90u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -770 0 1 {name=l28 lab=srcn}
 C {lab_pin.sym} 780 -800 0 0 {name=l29 lab=vbp}
 C {lab_pin.sym} 820 -830 0 1 {name=l30 lab=vdda}
 C {lab_pin.sym} 820 -800 0 1 {name=l31 lab=vdda}
-T {load source, 5 units, 25 uA} 780 -750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -800 0 0 {name=M4 l=1u w=50u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {load source, 9 units, 45 uA} 780 -750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -800 0 0 {name=M4 l=1u w=90u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -770 0 1 {name=l32 lab=srcp}
 C {lab_pin.sym} 1180 -800 0 0 {name=l33 lab=vbp}
 C {lab_pin.sym} 1220 -830 0 1 {name=l34 lab=vdda}
 C {lab_pin.sym} 1220 -800 0 1 {name=l35 lab=vdda}
 T {matches M3} 1180 -750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -650 0 0 {name=M5 l=0.5u w=50u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -650 0 0 {name=M5 l=0.5u w=90u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -620 0 1 {name=l36 lab=outn}
 C {lab_pin.sym} 780 -650 0 0 {name=l37 lab=vbpc}
 C {lab_pin.sym} 820 -680 0 1 {name=l38 lab=srcn}
 C {lab_pin.sym} 820 -650 0 1 {name=l39 lab=vdda}
-T {PMOS cascode, 5 units on vbpc} 780 -600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -650 0 0 {name=M6 l=0.5u w=50u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {PMOS cascode, 9 units on vbpc} 780 -600 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -650 0 0 {name=M6 l=0.5u w=90u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -620 0 1 {name=l40 lab=outp}
 C {lab_pin.sym} 1180 -650 0 0 {name=l41 lab=vbpc}
 C {lab_pin.sym} 1220 -680 0 1 {name=l42 lab=srcp}
 C {lab_pin.sym} 1220 -650 0 1 {name=l43 lab=vdda}
 T {matches M5} 1180 -600 0 0 0.2 0.2 {}
 T {NMOS CASCODES AND SINKS} 800 -560 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -500 0 0 {name=M7 l=0.5u w=50u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -500 0 0 {name=M7 l=0.5u w=90u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -530 0 1 {name=l44 lab=outn}
 C {lab_pin.sym} 780 -500 0 0 {name=l45 lab=boostn}
 C {lab_pin.sym} 820 -470 0 1 {name=l46 lab=foldn}
 C {lab_pin.sym} 820 -500 0 1 {name=l47 lab=vss}
-T {NMOS cascode, 10 units, low vgs so that the boost pair keeps its vds} 780 -450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -500 0 0 {name=M8 l=0.5u w=50u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {NMOS cascode, 18 units, low vgs so that the boost pair keeps its vds} 780 -450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -500 0 0 {name=M8 l=0.5u w=90u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -530 0 1 {name=l48 lab=outp}
 C {lab_pin.sym} 1180 -500 0 0 {name=l49 lab=boostp}
 C {lab_pin.sym} 1220 -470 0 1 {name=l50 lab=foldp}
 C {lab_pin.sym} 1220 -500 0 1 {name=l51 lab=vss}
 T {matches M7} 1180 -450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -350 0 0 {name=M9 l=2u w=130u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -350 0 0 {name=M9 l=1u w=75u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 -380 0 1 {name=l52 lab=foldn}
 C {lab_pin.sym} 680 -350 0 0 {name=l53 lab=vcmfb}
 C {lab_pin.sym} 720 -320 0 1 {name=l54 lab=vss}
 C {lab_pin.sym} 720 -350 0 1 {name=l55 lab=vss}
-T {sink, 13 units, L 2 um, all on vcmfb} 680 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -350 0 0 {name=M11 l=2u w=130u ng=13 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sink, 15 units of 5/1, 1.25 times the tail so no cascode cuts off, all on vcmfb} 680 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -350 0 0 {name=M11 l=1u w=75u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 -380 0 1 {name=l60 lab=foldp}
 C {lab_pin.sym} 1080 -350 0 0 {name=l61 lab=vcmfb}
 C {lab_pin.sym} 1120 -320 0 1 {name=l62 lab=vss}
@@ -172,7 +172,7 @@ C {lab_pin.sym} 2380 -400 0 0 {name=l117 lab=vbnc}
 C {lab_pin.sym} 2420 -370 0 1 {name=l118 lab=fref}
 C {lab_pin.sym} 2420 -400 0 1 {name=l119 lab=vss}
 T {NMOS cascode unit, triode as in the bias} 2380 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -250 0 0 {name=MB7 l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -250 0 0 {name=MB7 l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 -280 0 1 {name=l120 lab=fref}
 C {lab_pin.sym} 2380 -250 0 0 {name=l121 lab=frgate}
 C {lab_pin.sym} 2420 -220 0 1 {name=l122 lab=vss}

@@ -22,17 +22,17 @@ xota vdda 0 vgp vgn outp outn vbp vbpc vbnc vcmfb sagwake_ota
 * AMPLIFY-PHASE LOAD
 * Cc and Cs of sagwake_cmfb in parallel from each output onto the return node, and the rest
 * of each side's load (1 pF, the OTA's drains and the feedback network) to ground
-xccp outp ret cap_cmim w=20u l=20u m=1
-xcsp outp ret cap_cmim w=11.5u l=11.5u m=1
-xccn outn ret cap_cmim w=20u l=20u m=1
-xcsn outn ret cap_cmim w=11.5u l=11.5u m=1
+xccp outp ret cap_cmim w=9u l=9u m=1
+xcsp outp ret cap_cmim w=6.5u l=6.5u m=1
+xccn outn ret cap_cmim w=9u l=9u m=1
+xcsn outn ret cap_cmim w=6.5u l=6.5u m=1
 cloadp outp 0 1.45p
 cloadn outn 0 1.45p
 
 * COPY OF THE CMFB SINK GATES
 * M9 and M11 with their drains held at the OTA's folding-node level, set from the operating point
-xsinkp sink_drain ret 0 0 sg13_lv_nmos w=130u l=2u ng=13 m=1
-xsinkn sink_drain ret 0 0 sg13_lv_nmos w=130u l=2u ng=13 m=1
+xsinkp sink_drain ret 0 0 sg13_lv_nmos w=75u l=1u ng=15 m=1
+xsinkn sink_drain ret 0 0 sg13_lv_nmos w=75u l=1u ng=15 m=1
 vsink sink_drain 0 0.15
 
 * CHARGE ON CC
@@ -50,9 +50,9 @@ vtest vcmfb break dc 0 ac 1
 * CAPACITOR PROBES
 * one Cc and one Cs of sagwake_cmfb on their own, read at 1 MHz
 vprobe_cc probe_cc 0 dc 0 ac 1
-xprobe_cc probe_cc 0 cap_cmim w=20u l=20u m=1
+xprobe_cc probe_cc 0 cap_cmim w=9u l=9u m=1
 vprobe_cs probe_cs 0 dc 0 ac 1
-xprobe_cs probe_cs 0 cap_cmim w=11.5u l=11.5u m=1
+xprobe_cs probe_cs 0 cap_cmim w=6.5u l=6.5u m=1
 
 * BIAS START
 * The bias also has a zero-current state, so the operating point starts near the running one.
