@@ -4,7 +4,9 @@ sagwake_bias
 Design
 ------
 
-The bias is a PMOS beta multiplier on rppd. M1 is a diode of two vbp units and M2 is four times wider, with R1 in its source and its own well tied to that source. The NMOS pair M3 and M4 forces equal currents in the two branches. At 5 uA per vbp unit the kit's lv PMOS runs in weak to moderate inversion, so the reference current follows roughly n kT/q ln(4)/R1 and the gm of a device in the same region follows 1/R1.
+The bias is a PMOS beta multiplier on rppd. M1 is a diode of three vbp units and M2 has four units, with R1 in its source and its own well tied to that source. The NMOS mirror M3 and M4 is three units against one, so M1 carries three times the current of M2 and the current density in M2 is a quarter of that in M1. At 5 uA per vbp unit the kit's lv PMOS runs in weak to moderate inversion, so the M2 branch current (Iu) follows roughly n kT/q ln(4)/R1 and the gm of a device in the same region follows 1/R1.
+
+The core draws 4 Iu, of which three quarters go through the diode. The diode's gm sets how fast vbp recovers from the start-up overshoot (see Start-up), so this split recovers about a quarter faster than two equal branches of 2 Iu.
 
 The four outputs are made from that reference:
 
@@ -13,7 +15,7 @@ The four outputs are made from that reference:
 - vbnc comes from M10, an NMOS cascode unit whose source sits Iu R2 above vss.
 - vbn is the gate of a replica sink M14 (eight sink units) under a cascode M13 on vbnc. The sink's gate is taken from the cascode's drain, so the loop sets vbn for exactly the current from M11 and M12 with the sink drain held at the folding-node level.
 
-The vbn branch carries eight units (40 uA at tt), because it charges the wake-up load through the CMFB precharge switch while pre is high (vcmfb with every sink gate of the OTA, about 5 pF, and Cc and Cs), and because its mismatch sets the precharge level and with it the first output's common mode (the common-mode spread note). With four units bias_start read 474 ns at ss_cold once every sink was on vcmfb. The sinks of M14 use 10 um fingers like the OTA's sinks. In weak inversion a 5 um finger carries noticeably more current than half a 10 um finger, so the finger width must match the OTA's.
+The vbn branch carries eight units (40 uA at tt), because the replica sink's area sets the spread of the precharge level and with it the first output's common mode (the common-mode spread note). The branch also charges the wake-up load through the CMFB precharge switch while pre is high (vcmfb with every sink gate of the OTA, Cc and Cs). With the earlier OTA (13 sinks of 10/2 um a side) four units read 474 ns at ss_cold in bias_start. The present sinks of 5/1 um load vbn much less, and four units start only about 14 ns faster than eight at ss_cold (a scratch copy of bias_start on the schematics). M14 uses the 5/1 um finger of the OTA's sinks. In weak inversion the current per um depends on the finger width, so the finger must match the OTA's.
 
 Every output net has an estimated wire load of 5 to 10 fF (capa.sym).
 
@@ -27,17 +29,20 @@ Sizes
      - Size
      - Role
    * - M1
-     - PMOS 20/1 um, ng 2
-     - reference diode, vbp (two source units)
+     - PMOS 30/1 um, ng 3
+     - reference diode, vbp (three source units, 3 Iu)
    * - M2
-     - PMOS 80/1 um, ng 8
-     - K = 4 device, well on its source
+     - PMOS 40/1 um, ng 4
+     - K = 4 device at Iu, well on its source
    * - R1
-     - rppd 0.5/21 um (10.9 kohm nominal)
+     - rppd 0.5/42.2 um (21.8 kohm nominal)
      - sets Iu
-   * - M3, M4
-     - NMOS 20/2 um, ng 4
-     - branch mirror
+   * - M3
+     - NMOS 30/2 um, ng 6
+     - branch mirror, three units
+   * - M4
+     - NMOS 10/2 um, ng 2
+     - branch mirror diode, one unit
    * - M7
      - NMOS 10/2 um, ng 2
      - vbpc branch sink (Iu)
@@ -57,7 +62,7 @@ Sizes
      - NMOS 40/0.5 um, ng 8
      - replica cascode on vbnc
    * - M14
-     - NMOS 80/2 um, ng 8
+     - NMOS 40/1 um, ng 8
      - replica sink, vbn
    * - M5
      - NMOS 4/1 um
@@ -104,7 +109,7 @@ Ports
      - gate of NMOS cascodes
    * - vbn
      - out
-     - gate of NMOS sink units (10/2 um carry Iu)
+     - gate of NMOS sink units (5/1 um carry Iu)
 
 Operating point
 ---------------
@@ -121,54 +126,56 @@ The figures below are from the schematics, run with `signoff sim signoff/sagwake
    * - Iu, source unit (uA)
      - 5.00
      - 3.09
-     - 7.47
+     - 7.48
    * - Iu, sink unit (uA)
-     - 5.06
+     - 5.07
      - 3.13
-     - 7.75
+     - 7.72
    * - bias supply current (uA)
-     - 68.6
-     - 43.3
-     - 101.3
+     - 69.8
+     - 43.9
+     - 103.3
    * - vbp (V)
      - 0.752
      - 0.594
-     - 0.921
+     - 0.920
    * - vbpc (V)
      - 0.569
      - 0.466
      - 0.675
    * - M6 source below vdda (V)
-     - 0.185
+     - 0.186
      - 0.130
      - 0.247
    * - vbnc (V)
      - 0.489
      - 0.483
-     - 0.499
+     - 0.500
    * - vbn (V)
-     - 0.257
-     - 0.304
-     - 0.211
+     - 0.296
+     - 0.348
+     - 0.244
    * - replica sink drain (V)
-     - 0.165
-     - 0.113
-     - 0.179
+     - 0.169
+     - 0.115
+     - 0.200
    * - OTA folding node (V)
-     - 0.165
-     - 0.114
-     - 0.180
+     - 0.168
+     - 0.116
+     - 0.200
    * - OTA input device gm (uS)
-     - 513
-     - 423
-     - 593
+     - 538
+     - 437
+     - 615
 
-The current moves with temperature and rppd as expected for a weak-inversion beta multiplier, while the input pair's gm stays within -18 % and +16 % of its tt value. The OTA's folding node is set by its own boost amplifier and sits within 1.2 mV of the replica's drain, so the sinks copy vbn with a small drain-voltage error.
+The current moves with temperature and rppd as expected for a weak-inversion beta multiplier, while the input pair's gm stays within -19 % and +14 % of its tt value. The OTA's folding node is set by its own boost amplifier and sits within 0.7 mV of the replica's drain, so the sinks copy vbn with a small drain-voltage error.
 
 Start-up
 --------
 
 The zero-current state has vbp at vdda and vn at vss. M17 injects current into vn while the node kick is low, and M19, a small copy of the vbp source, pulls kick to vdda once the loop conducts. M17 then has no gate drive and the branch carries only leakage. M20 clears kick while the bias is powered down. When the supply ramps with pwr_en already high nothing drives kick, so C1 keeps it near vss against the coupling from M17 and M19.
+
+After a step on pwr_en the start has three parts, described here at ss_cold. M3 pulls vbp down from vdda with three times the kick current (13 uA in M17, 42 uA in M3), and vbp comes within 20 mV of its final value after about 20 ns. The kick stays on until M19 has lifted kick, about 45 ns after enable, and by then M1 carries 3.5 times its final current. The vbp loop then recovers with a single time constant, set by the gate capacitance on vbp (mostly the OTA's sources and M11) against gm1 (1 - 1/(1 + ln 4)) of the diode. It is 29 ns at ss_cold, against 39 ns with two equal branches of 2 Iu, and it sets most of settle_ns. vbpc and vbnc follow the overshoot and recover more slowly, but the probe currents depend on them 20 to 50 times less per mV than on vbp and vbn.
 
 Power-down
 ----------
@@ -206,25 +213,36 @@ settle_ns and ramp_error_pct below are from `signoff run signoff/sagwake.toml`, 
      - 0
    * - bias power-down current (nA)
      - 
-     - 1.66
+     - 1.70
      - 0.070
-     - 52.3
+     - 54.1
    * - core power-down current (nA)
      - 
-     - 0.37
-     - 0.002
-     - 27.9
+     - 0.42
+     - 0.003
+     - 31.1
 
-The bias and core together draw 80 nA at ff_hot when powered down, against the stage's limit of 500 nA (powerdown_current).
+The bias and core together draw 85 nA at ff_hot when powered down, against the stage's limit of 500 nA (powerdown_current).
 
-With the start-up device disabled (M17's gate tied to vdda), a design-time scratch run that is not kept gave settle_ns = 1219 at tt, where leakage starts the loop late, and at ss_cold the bias stayed at zero current with ramp_error_pct = 38440. At tt the ramped copy still started from leakage, so the ramp figure alone does not show the start-up branch at that corner. The planted fault kick_cap_to_vdda (the kick capacitor returned to vdda, so the kick node rises with a slow supply) is a related case: bias_ramp then read 100 % at ss_cold and 0 % at tt and ff_hot (bias_start at the three corners on a patched copy, schematics).
+With the start-up device disabled (M17's gate tied to vdda), a design-time scratch run that is not kept gave settle_ns = 311 at tt and 1483 at ss_cold, where leakage and the charge left on vn start the loop late, and at ss_cold the ramped copy stayed at zero current (ramp_error_pct = 100). At tt and ff_hot the ramped copy still started from leakage, so the ramp figure alone does not show the start-up branch at those corners. The planted fault kick_cap_to_vdda (the kick capacitor returned to vdda, so the kick node rises with a slow supply) is a related case: bias_ramp then read 100 % at ss_cold and 0 % at tt and ff_hot (bias_start at the three corners on a patched copy, schematics).
 
 Design failures
 ---------------
 
-The figures in this section are from design-time scratch runs on the schematics of earlier versions, which are not kept.
+Unless an entry names its command, the figures in this section are from design-time scratch runs on the schematics of earlier versions, which are not kept.
 
 - The first R1 (0.5/20 um) gave 12.5 uA per unit instead of 5 uA. The reference device runs near weak inversion, so the current scales closer to 1/R than to 1/R squared. R1 was lengthened.
 - With a single-unit M1 at 5 uA, settle_ns was 413 ns at tt (stand-in load). The beta-multiplier loop recovers slowly from the start-up overshoot with the 2 to 3 pF of OTA gates on vbp. M1, M2, M3 and M4 were doubled to two units per branch, which gave 278 ns.
 - The replica sink with 5 um fingers (40/2 um, ng 8) made the sink units carry 7.1 uA against 5.4 uA in the source units. The weak-inversion sink is sensitive to finger width, so M14 was redrawn with the OTA's 10 um fingers.
 - The first cut drew 161 nA from vdda at ff_hot when powered down. The leak ran from vbp and vbpc through M3 and M7 into the common source and backwards through M4 into vn, which M23 held at vss. M23 now ties vn to the common source and M5 was narrowed to 4/1 um, which gave 48 nA (48.2 nA in bias_pd). M26 had been added just before, because the M2 branch had only one off device, and did not change the figure.
+- With the earlier OTA and CMFB extracted, bias_start read 365 ns at ss_cold (`signoff run signoff/sagwake.toml`), against our goal of 300 ns. A fit of t0 + K/N over the vbn branch's unit count N put t0 near 220 ns, so most of the time was the multiplier's own start and not the precharge load. With the lighter load (OTA sinks of 15 units of 5/1 um a side, Cc 9 by 9 um, Cs 6.5 by 6.5 um) the schematics gave 236, 286 and 206 ns at tt, ss_cold and ff_hot (`signoff sim signoff/sagwake.toml bias_start --corner tt,ss_cold,ff_hot --schematic`), and 218, 264 and 190 ns with four units in the vbn branch (the same command on a variant). The waveforms at ss_cold showed M3 slewing vbp with the 13 uA kick for about 50 ns. The kick stayed on until about 90 ns, M1 peaked at twice its final current, and the current then fell back into the 1 % band with a time constant of 39 ns. The core was changed from two equal branches of 2 Iu to three diode units against one (M1, M2, M3, M4 and R1 in the table). It still draws 4 Iu, the time constant fell to 29 ns, and the same command gave 198, 230 and 181 ns. The bias draws 1.2 uA more at tt (69.8 against 68.6 uA in bias_op, 43.9 against 43.3 uA at ss_cold and 103.3 against 101.3 uA at ff_hot). The M2 branch carries about 20 % less per unit than M1, because M3's drain sits on vbp and M4's on vn, and one of its units moved to M1. The other attempts below used a scratch copy of bias_start with the step copy only (settle_ns equal to the testbench's within 0.01 ns) and a scratch copy of bias_op for the currents, on the schematics, and give settle_ns at tt, ss_cold and ff_hot:
+
+  - M19 wider, so that the kick ends earlier: 10/0.5 um with M18 at 2/0.5 um gave 138, 198 and 154 ns, and 12/0.5 um gave 160, 157 and 165 ns. The current then reaches its final value from below, which is slow at low current, and small changes move it across the band (10/1 um gave 180, 243 and 83 ns). 12/0.5 um read 260 ns at ss_hot_low. Rejected as fragile.
+  - The vbpc branch at two units with half of R3 (one unit more): 235, 286 and 203 ns.
+  - M1 and M3 at four units against two in M2 and M4 (6 Iu, 10.0 uA more at tt): 175, 210 and 156 ns.
+  - Four diode units against one (5 Iu, 6.7 uA more): 188, 215 and 174 ns.
+  - Two diode units against one (3 Iu, 3.5 uA less): 234, 274 and 211 ns, and 215, 240 and 201 ns with M15 to M17 at 4/0.5 um.
+  - M15 to M17 at 4/0.5 um with the two equal branches gave 216, 249 and 196 ns, and with three units against one 181, 202 and 171 ns. The probe currents then peaked at six times their final value and the supply at 1.8 mA at ff_hot, against 1.0 mA with the present kick and 0.6 mA before.
+  - M3, M4 and M7 at 5/1 um units with three units against one: 160, 194 and 141 ns, but Iu rose by 6 % at tt and moved differently over the corners.
+
+  As a stand-in for the extracted wiring, 300 fF on vbp and 150 fF on each of vbpc, vbnc and vbn added 15 to 24 ns (216, 254 and 196 ns), against 19 to 32 ns before. The nine crossings read 167 to 238 ns (ss_hot_low) with `signoff sim crossings/sagwake_crossings.toml bias_start --schematic`, against 200 to 277 ns for the earlier netlist in the same decks, and bias_ramp stayed below 0.0001 % at all of them.

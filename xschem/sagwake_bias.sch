@@ -12,30 +12,30 @@ C {opin.sym} -200 160 0 0 {name=p5 lab=vbp}
 C {opin.sym} -200 200 0 0 {name=p6 lab=vbpc}
 C {opin.sym} -200 240 0 0 {name=p7 lab=vbnc}
 C {opin.sym} -200 280 0 0 {name=p8 lab=vbn}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=M1 l=1u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {reference diode, two source units} 180 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=M1 l=1u w=30u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {reference diode, three source units at 3 Iu} 180 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 30 0 1 {name=l1 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 180 0 0 0 {name=l2 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 220 -30 0 1 {name=l3 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 220 0 0 1 {name=l4 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_pmos.sym} 460 0 0 0 {name=M2 l=1u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {K = 4 against M1, well on its source} 440 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 460 0 0 0 {name=M2 l=1u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {four units at Iu, a quarter of the current density of M1, well on its source} 440 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 480 30 0 1 {name=l5 sig_type=std_logic lab=nd}
 C {lab_pin.sym} 440 0 0 0 {name=l6 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 480 -30 0 1 {name=l7 sig_type=std_logic lab=nr}
 C {lab_pin.sym} 480 0 0 1 {name=l8 sig_type=std_logic lab=nr}
-C {sg13g2_pr/rppd.sym} 720 0 0 0 {name=R1 w=0.5e-6 l=21e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {sets Iu, 10.9 kohm} 700 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 720 0 0 0 {name=R1 w=0.5e-6 l=42.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {sets Iu in the M2 branch, 21.8 kohm} 700 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 720 -30 0 0 {name=l9 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 720 30 0 0 {name=l10 sig_type=std_logic lab=nr}
-C {sg13g2_pr/sg13_lv_nmos.sym} 980 0 0 0 {name=M3 l=2u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {branch mirror, equal branch currents} 960 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 0 0 0 {name=M3 l=2u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {three units against M4, M1 branch at 3 Iu} 960 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1000 -30 0 1 {name=l11 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 960 0 0 0 {name=l12 sig_type=std_logic lab=vn}
 C {lab_pin.sym} 1000 30 0 1 {name=l13 sig_type=std_logic lab=ns}
 C {lab_pin.sym} 1000 0 0 1 {name=l14 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1240 0 0 0 {name=M4 l=2u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {mirror diode, matches M3} 1220 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 0 0 0 {name=M4 l=2u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {mirror diode, one unit of M3} 1220 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1260 -30 0 1 {name=l15 sig_type=std_logic lab=vn}
 C {lab_pin.sym} 1220 0 0 0 {name=l16 sig_type=std_logic lab=vn}
 C {lab_pin.sym} 1260 30 0 1 {name=l17 sig_type=std_logic lab=ns}
@@ -91,7 +91,7 @@ T {Iu R2 under M10, 36.1 kohm} 1480 310 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1500 230 0 0 {name=l49 sig_type=std_logic lab=nc}
 C {lab_pin.sym} 1500 290 0 0 {name=l50 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1760 260 0 0 {name=M11 l=1u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {8 units, 40 uA at tt, for the sink-gate precharge load and replica matching} 1740 310 0 0 0.2 0.2 {}
+T {8 units, 40 uA at tt, for the replica sink area that sets the first output common mode} 1740 310 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1780 290 0 1 {name=l51 sig_type=std_logic lab=d11}
 C {lab_pin.sym} 1740 260 0 0 {name=l52 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1780 230 0 1 {name=l53 sig_type=std_logic lab=vdda}
@@ -108,8 +108,8 @@ C {lab_pin.sym} 220 490 0 1 {name=l59 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 180 520 0 0 {name=l60 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 220 550 0 1 {name=l61 sig_type=std_logic lab=fold}
 C {lab_pin.sym} 220 520 0 1 {name=l62 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 520 0 0 {name=M14 l=2u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {replica sink, 10 um fingers as in the OTA, 160 um2 for matching} 440 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 520 0 0 {name=M14 l=1u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {replica sink, 5/1 um fingers as in the OTA} 440 570 0 0 0.2 0.2 {}
 C {lab_pin.sym} 480 490 0 1 {name=l63 sig_type=std_logic lab=fold}
 C {lab_pin.sym} 440 520 0 0 {name=l64 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 480 550 0 1 {name=l65 sig_type=std_logic lab=vss}
@@ -127,7 +127,7 @@ C {lab_pin.sym} 960 520 0 0 {name=l72 sig_type=std_logic lab=pwr_enb}
 C {lab_pin.sym} 1000 490 0 1 {name=l73 sig_type=std_logic lab=st1}
 C {lab_pin.sym} 1000 520 0 1 {name=l74 sig_type=std_logic lab=vdda}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1240 520 0 0 {name=M17 l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {1/0.5 um, a weak kick into vn} 1220 570 0 0 0.2 0.2 {}
+T {1/0.5 um kick into vn, three times that on vbp through M3} 1220 570 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1260 550 0 1 {name=l75 sig_type=std_logic lab=vn}
 C {lab_pin.sym} 1220 520 0 0 {name=l76 sig_type=std_logic lab=kick}
 C {lab_pin.sym} 1260 490 0 1 {name=l77 sig_type=std_logic lab=st2}
