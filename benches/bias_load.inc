@@ -26,7 +26,7 @@ xcore vdda 0 vgp vgn outp outn vcmfb vbp vbpc vbnc vbn vcm p1 p1b p2 p2b pre sag
 xpps pps vbp vdda vdda sg13_lv_pmos w=10u l=1u ng=1 m=1
 xppc ppd vbpc pps vdda sg13_lv_pmos w=10u l=0.5u ng=1 m=1
 rpp ppd probe_p 100
-xpns pns vbn 0 0 sg13_lv_nmos w=5u l=1u ng=1 m=1
+xpns pns vbn 0 0 sg13_lv_nmos w=7u l=1.4u ng=1 m=1
 xpnc pnd vbnc pns 0 sg13_lv_nmos w=5u l=0.5u ng=1 m=1
 rpn probe_n pnd 100
 .ends

@@ -23,8 +23,8 @@ from the top:
 - the input pair, 12 units each, in its own well on the tail node, as two rows for a
   two-dimensional common centroid (D M1 M1 M2 M2 M1 M1 above D M2 M2 M1 M1 M2 M2)
 - beside the pair, each boost amplifier's pair in its own well
-- the sinks on vcmfb, 30 units of 5/1 um in two interdigitated rows of 14 and 16, with MB7, of
-  the same size, on the centre line (D M9 M9 M11 M11 M9 M9 M11 above
+- the sinks on vcmfb, 30 units of 7/1.4 um in two interdigitated rows of 14 and 16, with MB7,
+  of the same size, on the centre line (D M9 M9 M11 M11 M9 M9 M11 above
   D M11 M11 M9 M9 M11 M11 M9 M9)
 - the NMOS cascodes M7 and M8, 36 units in groups of three to six (MB5n MB4n D, then M7 x3,
   M8 x6, M7 x5, M8 x4), with MB6 on the centre line and the boost mirrors at the ends. Both
@@ -34,7 +34,7 @@ from the top:
   (D0.5 M5 x4 M6 x5 D0.5 D)
 
 Each row has dummies at its ends and a tie along it. The last two rows set the width of the
-cell, which is 56.5 by 86.4 um (4880 um2).
+cell, which is 56.5 by 90.4 um (5106 um2).
 
 sagwake_cmfb
 ------------
@@ -76,7 +76,7 @@ each bound.
      - match
      - match
    * - Extracted wiring capacitance (fF, signoff pex)
-     - 444
+     - 475
      - 32
    * - LU.b and wide-metal violations (make rules)
      - 0

@@ -78,7 +78,7 @@ DEVICES = {
     "M3": ("p", 10, 1, "srcn", "vbp", "vdda"),
     "M5": ("p", 10, 0.5, "outn", "vbpc", "srcn"),
     "M7": ("n", 5, 0.5, "outn", "boostn", "foldn"),
-    "M9": ("n", 5, 1, "foldn", "vcmfb", "vss"),
+    "M9": ("n", 7, 1.4, "foldn", "vcmfb", "vss"),
     "MB1n": ("p", 10, 1, "btailn", "vbp", "vdda"),
     "MB2n": ("p", 4, 1, "boostn", "foldn", "btailn"),
     "MB3n": ("p", 4, 1, "bmirn", "fref", "btailn"),
@@ -87,7 +87,7 @@ DEVICES = {
     "MB8": ("p", 10, 1, "frsrc", "vbp", "vdda"),
     "MB9": ("p", 10, 0.5, "frgate", "vbpc", "frsrc"),
     "MB6": ("n", 5, 0.5, "frgate", "vbnc", "fref"),
-    "MB7": ("n", 5, 1, "fref", "frgate", "vss"),
+    "MB7": ("n", 7, 1.4, "fref", "frgate", "vss"),
 }
 PAIRS = [("M1", "M2"), ("M3", "M4"), ("M5", "M6"), ("M7", "M8"), ("M9", "M11"), ("vgp", "vgn")]
 PAIRS += [(stem + "n", stem + "p") for stem in ("fold", "out", "src", "boost", "btail", "bmir")]
@@ -118,8 +118,8 @@ ROWS = {
     "pair_a": dict(kind="p", w=5, l=0.5, rail="tail", left="D M1 M1' M2 M2' M1 M1'"),
     "pair_b": dict(kind="p", w=5, l=0.5, rail="tail", left="D M2 M2' M1 M1' M2 M2'"),
     "boost": dict(kind="p", w=4, l=1, rail="btailn", left="D MB2n' MB3n D", end=-10.7),
-    "sink_a": dict(kind="n", w=5, l=1, rail="vss", centre="MB7", left="D M9 M9' M11 M11' M9 M9' M11"),
-    "sink_b": dict(kind="n", w=5, l=1, rail="vss", left="D M11 M11' M9 M9' M11 M11' M9 M9'"),
+    "sink_a": dict(kind="n", w=7, l=1.4, rail="vss", centre="MB7", left="D M9 M9' M11 M11' M9 M9' M11"),
+    "sink_b": dict(kind="n", w=7, l=1.4, rail="vss", left="D M11 M11' M9 M9' M11 M11' M9 M9'"),
     "ncas": dict(kind="n", w=5, l=0.5, rail="vss", centre="MB6",
                  left="MB5n' MB4n' D M7 M7' M7 M8 M8' M8 M8' M8 M8' M7 M7' M7 M7' M7 M8 M8' M8 M8'"),
     "load": dict(kind="p", w=10, l=1, rail="vdda",

@@ -108,8 +108,8 @@ C {lab_pin.sym} 220 490 0 1 {name=l59 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 180 520 0 0 {name=l60 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 220 550 0 1 {name=l61 sig_type=std_logic lab=fold}
 C {lab_pin.sym} 220 520 0 1 {name=l62 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 520 0 0 {name=M14 l=1u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {replica sink, 5/1 um fingers as in the OTA} 440 570 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 520 0 0 {name=M14 l=1.4u w=56u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {replica sink, 7/1.4 um fingers as in the OTA} 440 570 0 0 0.2 0.2 {}
 C {lab_pin.sym} 480 490 0 1 {name=l63 sig_type=std_logic lab=fold}
 C {lab_pin.sym} 440 520 0 0 {name=l64 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 480 550 0 1 {name=l65 sig_type=std_logic lab=vss}

@@ -78,13 +78,13 @@ C {lab_pin.sym} 1180 -500 0 0 {name=l49 lab=boostp}
 C {lab_pin.sym} 1220 -470 0 1 {name=l50 lab=foldp}
 C {lab_pin.sym} 1220 -500 0 1 {name=l51 lab=vss}
 T {matches M7} 1180 -450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -350 0 0 {name=M9 l=1u w=75u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -350 0 0 {name=M9 l=1.4u w=105u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 -380 0 1 {name=l52 lab=foldn}
 C {lab_pin.sym} 680 -350 0 0 {name=l53 lab=vcmfb}
 C {lab_pin.sym} 720 -320 0 1 {name=l54 lab=vss}
 C {lab_pin.sym} 720 -350 0 1 {name=l55 lab=vss}
-T {sink, 15 units of 5/1, 1.25 times the tail so no cascode cuts off, all on vcmfb} 680 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -350 0 0 {name=M11 l=1u w=75u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sink, 15 units of 7/1.4, 1.25 times the tail so no cascode cuts off, all on vcmfb} 680 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -350 0 0 {name=M11 l=1.4u w=105u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 -380 0 1 {name=l60 lab=foldp}
 C {lab_pin.sym} 1080 -350 0 0 {name=l61 lab=vcmfb}
 C {lab_pin.sym} 1120 -320 0 1 {name=l62 lab=vss}
@@ -172,7 +172,7 @@ C {lab_pin.sym} 2380 -400 0 0 {name=l117 lab=vbnc}
 C {lab_pin.sym} 2420 -370 0 1 {name=l118 lab=fref}
 C {lab_pin.sym} 2420 -400 0 1 {name=l119 lab=vss}
 T {NMOS cascode unit, triode as in the bias} 2380 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -250 0 0 {name=MB7 l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -250 0 0 {name=MB7 l=1.4u w=7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 -280 0 1 {name=l120 lab=fref}
 C {lab_pin.sym} 2380 -250 0 0 {name=l121 lab=frgate}
 C {lab_pin.sym} 2420 -220 0 1 {name=l122 lab=vss}

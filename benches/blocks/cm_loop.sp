@@ -31,8 +31,8 @@ cloadn outn 0 1.45p
 
 * COPY OF THE CMFB SINK GATES
 * M9 and M11 with their drains held at the OTA's folding-node level, set from the operating point
-xsinkp sink_drain ret 0 0 sg13_lv_nmos w=75u l=1u ng=15 m=1
-xsinkn sink_drain ret 0 0 sg13_lv_nmos w=75u l=1u ng=15 m=1
+xsinkp sink_drain ret 0 0 sg13_lv_nmos w=105u l=1.4u ng=15 m=1
+xsinkn sink_drain ret 0 0 sg13_lv_nmos w=105u l=1.4u ng=15 m=1
 vsink sink_drain 0 0.15
 
 * CHARGE ON CC
