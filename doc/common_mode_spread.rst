@@ -53,20 +53,40 @@ the change went into the schematics.
      - 30
      - 2.02, 8.5
      - 1.53, 6.4
-   * - Design
-     - Attempt 3 with the changes of the OTA's review (wider NMOS cascodes, balanced boost
-       mirror), OTA and CMFB extracted, from ``signoff run signoff/sagwake.toml``
+   * - 4
+     - Attempt 3 with the OTA changed for its full-scale step (sinks at 1.25 times a 60 uA
+       tail, 15 sink units of 5/1 um a side, Cc 123 fF, Cs 64 fF) and the bias replica branch
+       back at four units
      - 30
-     - 1.95, 5.5 (mean -0.30, mean - 3 sigma -6.1)
-     - 1.49, 4.2 (mean -0.29, mean - 3 sigma -4.8)
+     - 5.36, 16.3 (missed)
+     - 3.47, 11.2
+   * - 5
+     - Attempt 4 with the replica branch at six units (30 um of 5/1 um sink)
+     - 30
+     - 4.49, 13.5
+     - 2.90, 9.3
+   * - 6
+     - Attempt 4 with the replica branch at eight units (40 uA)
+     - 30
+     - 3.99, 11.8 (mean - 3 sigma -12.1)
+     - 2.58, 8.2
+   * - 7
+     - Attempt 6 with sink units of 7/1.4 um in the OTA and the replica, for the offset
+     - 30
+     - 4.24, 12.5 (mean - 3 sigma -12.9)
+     - 2.44, 7.6
+   * - Design
+     - Attempt 7, OTA and CMFB extracted, from ``signoff run signoff/sagwake.toml``
+     - 30
+     - 3.11, 10.3 (mean 1.02, mean - 3 sigma -8.3)
+     - 1.80, 5.8 (mean 0.35, mean - 3 sigma -5.1)
 
 Attempts 0 to 3 were run before the OTA was drawn, and give the upper bound only, which was
 the one at risk. With the review's changes the mean moved from about +2.4 mV to -0.3 mV. The
-gain spread was never near its limit (mean 1.9973, sigma 0.00065, 1.9959 to 1.9984 over the
-30 samples of the design). The sink gates on vcmfb now carry about 5 pF, which cost the
-following, each checked at the three corners:
+sink gates on vcmfb then carried about 5 pF, which cost the following, each checked at the
+three corners:
 
-- The bias's vbn branch must charge that load through the precharge switch. With the replica
+- The bias's vbn branch had to charge that load through the precharge switch. With the replica
   branch at 20 uA bias_start read 474 ns at ss_cold against 400 ns. Doubling the branch gave
   333 ns.
 - With the stage powered down vcmfb had no DC path, and the stage testbench's operating point
@@ -74,3 +94,10 @@ following, each checked at the three corners:
   integration notes).
 - Settling slowed from 53 to 61 ns at tt and from 50 to 115 ns at ss_cold, against 150 ns,
   with the larger Cc, the wider NMOS cascodes and the extracted core together.
+
+Attempts 4 to 7 followed the change of the OTA for its full-scale step, which cut the gate
+area on vcmfb to about 3 pF and Cc and Cs to 123 and 64 fF to speed up the settling (the OTA
+note). With the replica branch at four units the first output's spread missed again. The
+spread came back with the replica's area, and the design keeps eight replica units at 20 uA
+more supply current. The gain spread was never near its limit (mean 1.9959, sigma 0.00067, 1.9945 to 1.9970 over the 30
+samples of the design).

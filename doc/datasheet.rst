@@ -14,8 +14,8 @@ Changes from the published CMFB
 The published switched-capacitor CMFB of Senderowicz et al. (IEEE Journal of Solid-State Circuits, vol. 17, p. 1014, as summarised in Mixed Signal LSI, Summary of Chapters 12 and 13, section 6) places a capacitor from each output to the CMFB node and refreshes it with a switched capacitor charged between V_CM and V_ref, so that V_CMFB = (Vout+ + Vout-)/2 - V_CM + V_ref sets the OTA's tail current. We kept the loop and changed three things.
 
 - Headroom. At 1.08 V a PMOS pair at an input common mode of half the supply leaves no room for its tail source. The OTA inputs are therefore reset to vss and stay near ground in phase 2, and vcmfb drives the NMOS sinks of the folding nodes rather than the tail. V_ref is vbn from a replica sink in the bias whose drain sits at the folding-node voltage, so at balance vcmfb sits within a few mV of vbn and the output common mode within a fraction of a mV of vcm.
-- Capacitors. Cc (600 fF) and the refresh capacitor Cs (200 fF) are cap_cmim, not MOS or ideal capacitors. One plate of each sits at vbn or vcmfb, about 0.25 V, where a MOS capacitor is below threshold and its capacitance falls and varies with the voltage. The MIM capacitors are linear at every corner, and the two sides are placed symmetrically about the CMFB cell's centre line.
-- Initialisation at wake-up. After power-down Cc holds no charge, and the published loop refreshes it by a quarter of the error per period, which takes about 16 periods to reach 1 %. While pre is high the CMFB's precharge switch holds vcmfb at vbn and phase 1 is held, so Cc and Cs are charged to vcm - vbn before the first amplify phase. The first output's common mode is within 0.72 mV of vcm at every corner.
+- Capacitors. Cc (123 fF) and the refresh capacitor Cs (64 fF) are cap_cmim, not MOS or ideal capacitors. One plate of each sits at vbn or vcmfb, about 0.25 V, where a MOS capacitor is below threshold and its capacitance falls and varies with the voltage. The MIM capacitors are linear at every corner, and the two sides are placed symmetrically about the CMFB cell's centre line.
+- Initialisation at wake-up. After power-down Cc holds no charge, and the published loop refreshes it by a quarter of the error per period, which takes about 16 periods to reach 1 %. While pre is high the CMFB's precharge switch holds vcmfb at vbn and phase 1 is held, so Cc and Cs are charged to vcm - vbn before the first amplify phase. The first output's common mode is within 0.57 mV of vcm at every corner.
 
 Ports
 -----
@@ -69,7 +69,7 @@ en powers the bias and the OTA through pwr_en and raises pre, which precharges t
      - Event
    * - 0
      - pwr_en and pre rise, the bias starts, the CMFB capacitors are precharged
-   * - 193 to 365 ns
+   * - 179 to 225 ns
      - Bias within 1 % (bias_start at the three corners, CI)
    * - 500 to 1000 ns
      - pre falls at the second phi1 rising edge, first sampling phase
@@ -96,45 +96,51 @@ Every figure gives its source: extracted (the drawn OTA and CMFB extracted with 
      - Source, run
    * - OTA DC gain (dB)
      - at least 55 (stretch 60)
-     - 66.2
-     - 66.8
      - 63.6
+     - 63.9
+     - 61.1
      - extracted, CI
    * - OTA unity-gain frequency, stage load (MHz)
      -
-     - 34.1
-     - 28.2
-     - 40.4
+     - 43.7
+     - 34.3
+     - 49.9
      - extracted, CI
    * - Differential loop phase margin (deg)
      - at least 60
-     - 87.1
-     - 88.0
+     - 86.3
      - 86.0
+     - 85.9
      - extracted, CI
    * - Common-mode loop phase margin (deg)
      - at least 45
-     - 76.8
-     - 78.4
-     - 77.1
+     - 85.9
+     - 80.3
+     - 86.4
      - extracted, CI
    * - Boost loop phase margin (deg)
      - at least 60
-     - 67.6
-     - 68.2
-     - 66.0
+     - 79.7
+     - 79.8
+     - 79.1
      - extracted, CI
    * - Stage gain
      - 1.98 to 2.02
-     - 1.9973
-     - 1.9976
-     - 1.9953
+     - 1.9959
+     - 1.9962
+     - 1.9936
      - extracted, CI
    * - Settling to 0.1 %, 0.5 V differential step (ns)
      - at most 150
-     - 60.7
-     - 115.3
-     - 60.2
+     - 61.8
+     - 82.6
+     - 54.4
+     - extracted, CI
+   * - Overshoot past the final value, share of the step (%)
+     - at most 1 (own row)
+     - 0
+     - 0
+     - 0.0003
      - extracted, CI
    * - Enable to ready, worst wake-up (ns)
      - at most 2000
@@ -144,19 +150,19 @@ Every figure gives its source: extracted (the drawn OTA and CMFB extracted with 
      - extracted, CI
    * - First output against its final value (%)
      - at most 0.1
-     - 0.00002
-     - 0.00003
-     - 0.00008
+     - 0.00011
+     - 0.00026
+     - 0.00014
      - extracted, CI
    * - Output common mode against vcm (mV)
      - at most 15
-     - 0.10
-     - 0.72
-     - 0.12
+     - 0.57
+     - 0.46
+     - 0.46
      - extracted, CI
    * - Analog supply current, running (uA)
      - at most 300 at tt
-     - 214
+     - 236
      -
      -
      - extracted, CI
@@ -164,31 +170,31 @@ Every figure gives its source: extracted (the drawn OTA and CMFB extracted with 
      - at most 500 at ff_hot
      -
      -
-     - 88
+     - 85
      - extracted, CI
    * - Input-referred offset sigma, 30 samples (mV)
      - at most 3 at tt
-     - 1.64
+     - 1.93
      -
      -
      - extracted, CI
    * - Output noise, closed-loop bandwidth (uV rms)
      - stretch, below 200 at tt
-     - 231 (missed)
+     - 285 (missed)
      -
      -
      - extracted, estimate from .noise, CI
    * - Bias within 1 % after enable (ns)
      - at most 400
-     - 216
-     - 365
-     - 193
-     - schematic, CI
+     - 196
+     - 225
+     - 179
+     - extracted core in the load, CI
    * - Model against transistors, settled output (mV)
      - at most 3
-     - 0.098
-     - 0.081
-     - 0.399
+     - 0.180
+     - 0.151
+     - 0.431
      - model and extracted, CI
    * - Gain error (%)
      -
@@ -234,7 +240,7 @@ The sequencer is 17 standard cells of the kit after the stock OpenROAD flow (flo
 Layout
 ------
 
-The core is drawn by two KLayout scripts from the kit's PCells. The OTA is 42.1 by 96.4 um and the CMFB 42.7 by 34.6 um, as drawn by ``make layout``. The layout note has the floorplans and the matching.
+The core is drawn by two KLayout scripts from the kit's PCells. The OTA is 56.5 by 90.4 um and the CMFB 30.2 by 18.2 um, as drawn by ``make layout``. The layout note has the floorplans and the matching.
 
 .. figure:: sagwake_ota_layout.png
 

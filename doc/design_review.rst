@@ -7,7 +7,9 @@ testbench or a recorded run. Later cases, found on a second reading of the plan,
 the end. No limit of the specification was eased for any of them. R1 to R8 are the findings of the
 first review, S1 and S2 the cases of the second reading, P1 to P5 the cases found on review of the
 first landing, and B1 onwards those of the review of the regulated-cascode OTA, which worked
-concrete cases through the specification and the circuit as built.
+concrete cases through the specification and the circuit as built. G2, G4 and G6 are cases of
+the review of the work past the specification (margins at the slow corner, the second gain
+setting, the remaining leaf cells), and L1 and L2 those of the review of the last landing.
 
 .. list-table::
    :header-rows: 1
@@ -209,3 +211,56 @@ concrete cases through the specification and the circuit as built.
        whose outputs are taken at that instant, and in wake_first_error, which compares the
        first output with one two amplify phases later.
      - gain and wake_first_error at every corner.
+   * - G2
+     - Raising the folding node to give every device 50 mV above its vdsat at vcm would push
+       the output stack into triode at the 1.08 V, 85 C crossing, where every loop-gain error
+       doubles at a gain of 4.
+     - medium
+     - The folding node stays at the replica's level. The OTA note gives the operating point
+       of every device at vcm and at vcm plus and minus 0.25 V per side, at every corner, on
+       the extracted OTA.
+     - ``make ota-op`` (the OTA note), ota_gain and gain at every corner, and the stage at the
+       crossings ss_hot_low and ff_hot_low (``make crossings``, the crossings note).
+   * - G4
+     - Bias start fits t0 + K/N in the vbn branch's units N, so a shorter start by widening
+       that branch would cost 60 to 175 uA.
+     - low
+     - The precharge load on vbn was cut instead: the OTA's sink unit went from 10/2 to 7/1.4 um
+       (294 against 520 um2 of gate on vcmfb) and Cc and Cs from 600 and 200 fF to 123 and
+       64 fF. The multiplier's own start was cut too: its diode now carries three quarters of
+       the core current (three units against one), which shortens the recovery of vbp from
+       the start-up overshoot. The vbn branch stays at eight units for the replica's matching
+       (the bias note).
+     - bias_start and bias_ramp at every corner, supply_current at tt, the spread rows of
+       wake_spread.
+   * - G6
+     - Each sink carried 65 uA against the tail's 80 uA, so a full-scale step cut off one NMOS
+       cascode, drove its boost amplifier to the rail, and left an overshoot of 10 % of the
+       step with a 37 mV common-mode swing at ss_cold (2.2 % at tt). Settling took 115 ns
+       there.
+     - high
+     - Each sink carries 1.25 times the tail (75 uA against 60 uA), with a wider pair for the
+       smaller tail, so no cascode cuts off and the boost outputs move by tens of mV. With the
+       smaller sink gates and CMFB capacitors of G4 the settling is 62, 83 and 54 ns at tt,
+       ss_cold and ff_hot.
+     - settling and overshoot at every corner (the overshoot row holds the largest excursion
+       past the final value to 1 % of the step), and the node swings before and after the
+       fix from the ota_swing testbench in the OTA note.
+   * - L1
+     - signoff refuses a figure far inside its limit at every corner of a run as not measured
+       (a suspected unit slip). A run of the stage at ss and 85 C was refused on cm_error_mv of
+       0.23 mV and first_cm_error_mv of 0.12 mV against 15 mV, and the overshoot row reads 0
+       on a clean response.
+     - medium
+     - The stage testbench lists cm_error_mv, first_cm_error_mv, first_error_pct and
+       overshoot_pct in its as_printed setting, since a settled stage can honestly put them
+       that far inside their limits.
+     - the stage testbench in every run of signoff/sagwake.toml, and the stage at the
+       crossings (``make crossings``).
+   * - L2
+     - The OTA note gave the operating point at vcm alone, at tt and on the schematic, so the
+       margins of the stack at full swing and on the drawn OTA were not shown.
+     - low
+     - The operating point is taken on the extracted OTA at the three corners and at three
+       output points, with every device's vds, vdsat and the smallest margin.
+     - ``make ota-op``, whose tables are in the OTA note.

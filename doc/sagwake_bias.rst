@@ -15,7 +15,7 @@ The four outputs are made from that reference:
 - vbnc comes from M10, an NMOS cascode unit whose source sits Iu R2 above vss.
 - vbn is the gate of a replica sink M14 (eight sink units) under a cascode M13 on vbnc. The sink's gate is taken from the cascode's drain, so the loop sets vbn for exactly the current from M11 and M12 with the sink drain held at the folding-node level.
 
-The vbn branch carries eight units (40 uA at tt), because the replica sink's area sets the spread of the precharge level and with it the first output's common mode (the common-mode spread note). The branch also charges the wake-up load through the CMFB precharge switch while pre is high (vcmfb with every sink gate of the OTA, Cc and Cs). With the earlier OTA (13 sinks of 10/2 um a side) four units read 474 ns at ss_cold in bias_start. The present sinks of 5/1 um load vbn much less, and four units start only about 14 ns faster than eight at ss_cold (a scratch copy of bias_start on the schematics). M14 uses the 5/1 um finger of the OTA's sinks. In weak inversion the current per um depends on the finger width, so the finger must match the OTA's.
+The vbn branch carries eight units (40 uA at tt), because the replica sink's area sets the spread of the precharge level and with it the first output's common mode (the common-mode spread note). The branch also charges the wake-up load through the CMFB precharge switch while pre is high (vcmfb with every sink gate of the OTA, Cc and Cs). With the earlier OTA (13 sinks of 10/2 um a side) four units read 474 ns at ss_cold in bias_start. The present sinks of 7/1.4 um, about half the gate area a unit, load vbn much less. With sinks of 5/1 um four units started only about 14 ns faster than eight at ss_cold (a scratch copy of bias_start on the schematics). M14 uses the 7/1.4 um finger of the OTA's sinks. In weak inversion the current per um depends on the finger width, so the finger must match the OTA's.
 
 Every output net has an estimated wire load of 5 to 10 fF (capa.sym).
 
@@ -62,7 +62,7 @@ Sizes
      - NMOS 40/0.5 um, ng 8
      - replica cascode on vbnc
    * - M14
-     - NMOS 40/1 um, ng 8
+     - NMOS 56/1.4 um, ng 8
      - replica sink, vbn
    * - M5
      - NMOS 4/1 um
@@ -109,7 +109,7 @@ Ports
      - gate of NMOS cascodes
    * - vbn
      - out
-     - gate of NMOS sink units (5/1 um carry Iu)
+     - gate of NMOS sink units (7/1.4 um carry Iu)
 
 Operating point
 ---------------
@@ -130,7 +130,7 @@ The figures below are from the schematics, run with `signoff sim signoff/sagwake
    * - Iu, sink unit (uA)
      - 5.07
      - 3.13
-     - 7.72
+     - 7.74
    * - bias supply current (uA)
      - 69.8
      - 43.9
@@ -152,23 +152,23 @@ The figures below are from the schematics, run with `signoff sim signoff/sagwake
      - 0.483
      - 0.500
    * - vbn (V)
-     - 0.296
-     - 0.348
-     - 0.244
+     - 0.277
+     - 0.326
+     - 0.228
    * - replica sink drain (V)
-     - 0.169
-     - 0.115
-     - 0.200
+     - 0.167
+     - 0.114
+     - 0.190
    * - OTA folding node (V)
-     - 0.168
-     - 0.116
-     - 0.200
+     - 0.167
+     - 0.115
+     - 0.191
    * - OTA input device gm (uS)
      - 538
      - 437
-     - 615
+     - 619
 
-The current moves with temperature and rppd as expected for a weak-inversion beta multiplier, while the input pair's gm stays within -19 % and +14 % of its tt value. The OTA's folding node is set by its own boost amplifier and sits within 0.7 mV of the replica's drain, so the sinks copy vbn with a small drain-voltage error.
+The current moves with temperature and rppd as expected for a weak-inversion beta multiplier, while the input pair's gm stays within -19 % and +15 % of its tt value. The OTA's folding node is set by its own boost amplifier and sits within 0.7 mV of the replica's drain, so the sinks copy vbn with a small drain-voltage error.
 
 Start-up
 --------
@@ -203,14 +203,14 @@ settle_ns and ramp_error_pct below are from `signoff run signoff/sagwake.toml`, 
      - ff_hot
    * - settle_ns
      - 400 max
-     - 216
-     - 365
-     - 193
+     - 196
+     - 225
+     - 179
    * - ramp_error_pct
      - 1 max
      - 0.00002
      - 0
-     - 0
+     - 0.00001
    * - bias power-down current (nA)
      - 
      - 1.70
@@ -245,4 +245,4 @@ Unless an entry names its command, the figures in this section are from design-t
   - M15 to M17 at 4/0.5 um with the two equal branches gave 216, 249 and 196 ns, and with three units against one 181, 202 and 171 ns. The probe currents then peaked at six times their final value and the supply at 1.8 mA at ff_hot, against 1.0 mA with the present kick and 0.6 mA before.
   - M3, M4 and M7 at 5/1 um units with three units against one: 160, 194 and 141 ns, but Iu rose by 6 % at tt and moved differently over the corners.
 
-  As a stand-in for the extracted wiring, 300 fF on vbp and 150 fF on each of vbpc, vbnc and vbn added 15 to 24 ns (216, 254 and 196 ns), against 19 to 32 ns before. The nine crossings read 167 to 238 ns (ss_hot_low) with `signoff sim crossings/sagwake_crossings.toml bias_start --schematic`, against 200 to 277 ns for the earlier netlist in the same decks, and bias_ramp stayed below 0.0001 % at all of them.
+  As a stand-in for the extracted wiring, 300 fF on vbp and 150 fF on each of vbpc, vbnc and vbn added 15 to 24 ns (216, 254 and 196 ns), against 19 to 32 ns before. The nine crossings read 167 to 238 ns (ss_hot_low) with `signoff sim crossings/sagwake_crossings.toml bias_start --schematic`, against 200 to 277 ns for the earlier netlist in the same decks, and bias_ramp stayed below 0.0001 % at all of them. With the OTA's sinks later at 7/1.4 um and the OTA and CMFB extracted, bias_start reads 196, 225 and 179 ns at tt, ss_cold and ff_hot (`signoff run signoff/sagwake.toml`).

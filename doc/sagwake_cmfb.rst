@@ -8,7 +8,7 @@ The CMFB is a Senderowicz switched-capacitor loop on cap_cmim. Cc (C1, C2) conne
 
 The plate that goes to vcm or to an output uses transmission gates (MA to MD per side), because it sits at mid-rail. The plate that goes to vbn or vcmfb sits near 0.2 to 0.3 V and uses single NMOS switches (ME, MF). The precharge switch MP forces vcmfb to vbn while pre is high. pre also holds p1 high, so during the precharge the stage resets the outputs to vcm and Cc is charged to vcm - vbn. The first amplify phase after wake-up then starts with vcmfb at vbn and Cc at its final value.
 
-The first output's common mode is set by two errors, which both scale with the OTA's current imbalance at vcmfb = vbn. The imbalance flows through the output reset switches in p1, and in p2 vcmfb must move to its balanced value, which moves the outputs by the change times (Cc + Cs + Cgate)/(Cc + Cs) with Cgate the sink gate capacitance on vcmfb. The OTA is therefore built to balance at vcmfb = vbn, not only to have a large CMFB range. Every sink of the OTA is on vcmfb, so Cgate is about 5 pF (an estimate from the sinks' gate area, not measured by the benches), and Cc and Cs are three and two times their first sizes to keep that ratio down.
+The first output's common mode is set by two errors, which both scale with the OTA's current imbalance at vcmfb = vbn. The imbalance flows through the output reset switches in p1, and in p2 vcmfb must move to its balanced value, which moves the outputs by the change times (Cc + Cs + Cgate)/(Cc + Cs) with Cgate the sink gate capacitance on vcmfb. The OTA is therefore built to balance at vcmfb = vbn, not only to have a large CMFB range. Every sink of the OTA is on vcmfb, and its 30 sink units of 7/1.4 um give 294 um2 of gate area on vcmfb (Cgate about 3 pF, an estimate from the gate area, not measured by the testbenches). Cc and Cs are sized against that, and they are also part of each output's load in the amplify phase, where vcmfb is a virtual ground for differential signals, so they cost settling time.
 
 The switches are minimum length. MP and the NMOS switches on vcmfb are 0.5 um wide to keep their charge injection onto vcmfb small. Bulks are vss for NMOS and vdda for PMOS.
 
@@ -45,11 +45,11 @@ Sizes
      - Size
      - Value at tt, ss_cold, ff_hot (cm_loop)
    * - C1, C2 (Cc)
-     - cap_cmim 20 by 20 um
-     - 603, 663, 543 fF
+     - cap_cmim 9 by 9 um
+     - 123, 135, 111 fF
    * - C3, C4 (Cs)
-     - cap_cmim 11.5 by 11.5 um
-     - 200, 220, 180 fF
+     - cap_cmim 6.5 by 6.5 um
+     - 64, 71, 58 fF
    * - MA, MC (n, p)
      - NMOS 1/0.13 um
      - Transmission gate, NMOS half
@@ -66,7 +66,7 @@ Sizes
 Results
 -------
 
-The figures below are from the schematics, run with `signoff sim signoff/sagwake.toml cmfb_step --schematic --corner tt,ss_cold,ff_hot`. The bench (benches/blocks/cmfb_step.sp) wakes up the analog stage and runs nine amplify phases:
+The figures below are from the schematics, run with `signoff sim signoff/sagwake.toml cmfb_step --schematic --corner tt,ss_cold,ff_hot -j 2`. The bench (benches/blocks/cmfb_step.sp) wakes up the analog stage and runs nine amplify phases:
 
 - sagwake_stage (sagwake_core and sagwake_bias in the network of sagwake_switch and sagwake_caps) with sagwake_phase and 1 pF per side
 - supplies through 0.5 ohm, ramped from 0 V, the reference through 500 ohm with 5 pF, the inputs through 500 ohm
@@ -85,37 +85,37 @@ The common-mode error is (outp + outn)/2 - vcm, taken 2 ns before the end of eac
    * - vcmfb - vbn at the end of the first amplify phase (mV)
      - -0.02
      - -0.07
-     - -0.08
+     - -0.05
    * - Common-mode error at the end of the first sample phase (mV)
-     - 0.03
-     - -0.13
-     - 0.01
+     - 0.10
+     - 0.19
+     - 0.05
    * - Common-mode error, first output after precharge (mV)
-     - -0.33
-     - -0.64
-     - -0.63
+     - -1.12
+     - -1.35
+     - -1.68
    * - Common-mode error, third output (mV)
-     - -0.14
-     - -0.40
-     - -0.20
+     - -0.19
+     - -0.49
+     - -0.11
    * - Common-mode error, ninth output (mV)
-     - 0.11
-     - -0.10
-     - 0.38
+     - 0.62
+     - 0.20
+     - 1.25
    * - Largest common-mode excursion while slewing (mV)
-     - 25.8
-     - 30.1
-     - 21.4
+     - 2.2
+     - 2.9
+     - 3.5
    * - Time of that peak after the amplify edge (ns)
-     - 29
-     - 47
-     - 19
+     - 0
+     - 5
+     - 9
    * - Common-mode deviation 50 ns after the amplify edge (mV)
-     - 0.18
-     - 21.4
+     - 0.05
      - 0.06
+     - 0.09
 
-Without mismatch the balance error is under 0.1 mV, so every output lies within 0.7 mV of vcm. The common-mode excursion while slewing lasts longest at ss_cold, where 50 ns after the edge it is still 21 mV. It has gone by the end of the phase.
+Without mismatch the balance error is under 0.1 mV, so every output lies within 1.7 mV of vcm. Since the OTA's sinks carry more than its whole tail, no branch cuts off in a full-scale step, and the common mode moves by at most 3.5 mV while the outputs slew (the OTA note).
 
 The continuous-time common-mode loop of the amplify phase is run with `signoff sim signoff/sagwake.toml cm_loop --schematic --corner tt,ss_cold,ff_hot` (benches/blocks/cm_loop.sp), and these figures are also from the schematics. The bench breaks the loop at vcmfb:
 
@@ -134,21 +134,21 @@ The loop gain is -v(return)/v(vcmfb). The same run reads one Cc and one Cs at 1 
      - ss_cold
      - ff_hot
    * - vcmfb - vbn at balance (mV)
-     - -0.02
+     - -0.01
      - -0.07
-     - -0.08
+     - -0.04
    * - Common-mode loop gain at 1 kHz (dB)
-     - 65.7
-     - 66.8
-     - 62.2
+     - 57.7
+     - 58.9
+     - 54.5
    * - Common-mode unity gain (MHz)
-     - 33.1
-     - 30.3
-     - 32.0
+     - 21.8
+     - 20.5
+     - 20.5
    * - Common-mode phase margin (deg)
-     - 80.7
-     - 80.0
-     - 80.6
+     - 87.0
+     - 86.7
+     - 87.3
 
 The loop testbench, which uses the stage's own network, gives the common-mode phase margin on the extracted core in the README.
 
@@ -159,3 +159,4 @@ The figures in this section are from design-time scratch runs on the schematics 
 
 - With the OTA's first boost amplifier and its later source-follower reference, the balanced vcmfb was 10 to 14 mV from vbn at some corners, and the first output's common mode came out 30 to 77 mV off. The cause was in the OTA (its folding node did not sit at the bias's replica level). It was fixed there, and the CMFB sizes were kept.
 - With the OTA's sinks split between vbn and vcmfb and Cc of 200 fF, the first output's common mode spread to 23 mV at mean plus three sigma over mismatch. Every sink moved to vcmfb, and Cc and Cs grew to 600 and 200 fF (the common-mode spread note).
+- Cc and Cs of 600 and 200 fF then made up 0.8 pF of each output's 2.2 pF load in the amplify phase, and slowed the differential settling. Once the OTA's sink unit went from 10/2 to a smaller unit at the same W/L (now 7/1.4 um, 294 against 520 um2 of gate on vcmfb), Cc and Cs went down to 123 and 64 fF. On the stage testbench at ss_cold this was worth about 25 ns of settling (the OTA note). The first output's common-mode spread over mismatch grew with it, and the bias replica was kept at eight units to hold it (the common-mode spread note).

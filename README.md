@@ -28,33 +28,34 @@ Figures from `signoff run signoff/sagwake.toml` at the three corners of the spec
 
 | Row | Limit | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- |
-| OTA DC gain (dB) | at least 55 (stretch 60) | 66.2 | 66.8 | 63.6 |
-| Differential loop phase margin (deg) | at least 60 | 87.1 | 88.0 | 86.0 |
-| Common-mode loop phase margin (deg) | at least 45 | 76.8 | 78.4 | 77.1 |
-| Boost loop phase margin (deg) | at least 60 (own row boost_phase_margin) | 67.6 | 68.2 | 66.0 |
-| Stage gain | 1.98 to 2.02 | 1.9973 | 1.9976 | 1.9953 |
-| Settling to 0.1%, 0.5 V differential step (ns) | at most 150 | 60.7 | 115.3 | 60.2 |
+| OTA DC gain (dB) | at least 55 (stretch 60) | 63.6 | 63.9 | 61.1 |
+| Differential loop phase margin (deg) | at least 60 | 86.3 | 86.0 | 85.9 |
+| Common-mode loop phase margin (deg) | at least 45 | 85.9 | 80.3 | 86.4 |
+| Boost loop phase margin (deg) | at least 60 (own row boost_phase_margin) | 79.7 | 79.8 | 79.1 |
+| Stage gain | 1.98 to 2.02 | 1.9959 | 1.9962 | 1.9936 |
+| Settling to 0.1%, 0.5 V differential step (ns) | at most 150 | 61.8 | 82.6 | 54.4 |
+| Overshoot past the final value, share of the step (%) | at most 1 (own row overshoot) | 0 | 0 | 0.0003 |
 | Enable to ready, worst wake-up (ns) | at most 2000 | 1220 | 1221 | 1220 |
-| First output error against its final value (%) | at most 0.1 | 0.00002 | 0.00003 | 0.00008 |
-| Output common-mode error (mV) | at most 15 | 0.10 | 0.72 | 0.12 |
-| Common-mode error of the first output, worst wake-up (mV) | at most 15 (own row wake_first_cm_error) | 0.07 | 0.72 | 0.11 |
-| Analog supply current, running (uA) | at most 300 at tt | 214 | | |
-| Analog supply current, powered down (nA) | at most 500 at ff_hot | | | 88 |
-| Input-referred offset sigma, 30 samples (mV) | at most 3 at tt | 1.64 | | |
-| Output noise, estimate from .noise (uV rms) | stretch, below 200 at tt | 231 (missed) | | |
-| Bias within 1% after enable (ns) | at most 400 | 216 | 365 | 193 |
-| Bias error after a slow supply ramp (%) | at most 1 | 0.00002 | 0 | 0 |
-| Real-number model against the stage, settled differential output (mV) | at most 3 | 0.098 | 0.081 | 0.399 |
+| First output error against its final value (%) | at most 0.1 | 0.00011 | 0.00026 | 0.00014 |
+| Output common-mode error (mV) | at most 15 | 0.57 | 0.46 | 0.46 |
+| Common-mode error of the first output, worst wake-up (mV) | at most 15 (own row wake_first_cm_error) | 0.57 | 0.02 | 0.46 |
+| Analog supply current, running (uA) | at most 300 at tt | 236 | | |
+| Analog supply current, powered down (nA) | at most 500 at ff_hot | | | 85 |
+| Input-referred offset sigma, 30 samples (mV) | at most 3 at tt | 1.93 | | |
+| Output noise, estimate from .noise (uV rms) | stretch, below 200 at tt | 285 (missed) | | |
+| Bias within 1% after enable (ns) | at most 400 | 196 | 225 | 179 |
+| Bias error after a slow supply ramp (%) | at most 1 | 0.00002 | 0 | 0.00001 |
+| Real-number model against the stage, settled differential output (mV) | at most 3 | 0.180 | 0.151 | 0.431 |
 
-The stage testbench wakes the stage three times: en just after a phi1 edge, en just before one, and after a 100 ns low pulse on en while running. At tt ready came 1220 ns, 780 ns and 1110 ns after en, and the first outputs were within 0.00002% of the output two amplify phases later, with their common mode within 0.07 mV of vcm.
+The stage testbench wakes the stage three times: en just after a phi1 edge, en just before one, and after a 100 ns low pulse on en while running. At tt ready came 1220 ns, 780 ns and 1110 ns after en, and the first outputs were within 0.00011% of the output two amplify phases later, with their common mode within 0.57 mV of vcm.
 
 The project's own rows on one wake-up at full swing, judged on 30 fixed-seed mismatch samples at tt at mean plus and minus three sigma (testbench wake_spread, same run):
 
 | Row | Limit | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma |
 | --- | --- | --- | --- | --- | --- |
-| First output's common mode against vcm (mV) | within 15 | -0.30 | 1.95 | -6.14 | 5.54 |
-| Common mode two amplify phases later (mV) | within 15 | -0.29 | 1.49 | -4.76 | 4.18 |
-| Gain from the two later amplify phases | 1.98 to 2.02 | 1.9973 | 0.00065 | 1.9953 | 1.9992 |
+| First output's common mode against vcm (mV) | within 15 | 1.02 | 3.11 | -8.31 | 10.34 |
+| Common mode two amplify phases later (mV) | within 15 | 0.35 | 1.80 | -5.06 | 5.76 |
+| Gain from the two later amplify phases | 1.98 to 2.02 | 1.9959 | 0.00067 | 1.9939 | 1.9979 |
 
 Each drawn cell has its own configuration of kind analog, in which signoff runs the kit's DRC deck, LVS and the extraction, and judges one row on that cell extracted (`signoff run signoff/sagwake_ota.toml`, `signoff run signoff/sagwake_cmfb.toml`). Both pass DRC with no error and match in LVS. The drawn OTA gives 63.6 to 66.8 dB of DC gain there, and the drawn CMFB (with the OTA from its schematic) 77.3 to 79.3 deg of common-mode phase margin. The planted layout fault, a via stack left out of the CMFB script, fails LVS there. `make rules` measures LU.b and the wide-metal spaces on both cells with the project's own script, and finds no violation. The layout note (doc/layout.rst) has the floorplans and pictures.
 
