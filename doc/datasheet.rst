@@ -198,15 +198,15 @@ Every figure gives its source: extracted (the drawn OTA and CMFB extracted with 
      - model and extracted, CI
    * - Gain error (%)
      -
-     - -0.131
-     - -0.118
-     - -0.228
+     - -0.201
+     - -0.185
+     - -0.312
      - extracted, ``make linearity``
    * - Integral nonlinearity, full scale (%)
      -
-     - 0.0017
-     - 0.0016
-     - 0.0078
+     - 0.0030
+     - 0.0028
+     - 0.0071
      - extracted, ``make linearity``
 
 The model and the linearity record are described in the model note, the mismatch spread of the common mode and gain in the common-mode spread note, and the ranges' crossings in the crossings note. The OTA note has the operating point of every OTA device.

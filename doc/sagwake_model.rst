@@ -32,19 +32,19 @@ The model testbench (``model``, benches/model_bench.py) runs the block testbench
      - ff_hot
    * - A0_VV
      - ota_ac, gain_db
-     - 2040
-     - 2198
-     - 1508
+     - 1515
+     - 1564
+     - 1130
    * - UNITY_HZ (MHz)
      - ota_ac, unity_mhz
-     - 34.1
-     - 28.2
-     - 40.4
+     - 43.7
+     - 34.3
+     - 49.9
    * - SLEW_A (uA)
      - model_core, output current with the inputs 0.4 V apart, smaller polarity
-     - 31.4
-     - 20.0
-     - 43.6
+     - 29.9
+     - 18.5
+     - 44.6
    * - CS_F, CF_F (fF)
      - caps, mean of both sides
      - 398.8
@@ -52,9 +52,9 @@ The model testbench (``model``, benches/model_bench.py) runs the block testbench
      - 359.6
    * - CNODE_F (fF)
      - model_core, summing node at 1 MHz with the outputs and vcm held
-     - 927.8
-     - 999.5
-     - 856.2
+     - 1019.1
+     - 1082.8
+     - 956.8
    * - CLOAD_F (pF)
      - the testbench's load and the stage's wire estimate, read from their netlists
      - 1.02
@@ -67,19 +67,19 @@ The model testbench (``model``, benches/model_bench.py) runs the block testbench
      - 154
    * - OFFSET_V (uV)
      - model_core, output at zero input times beta
-     - 0.47
-     - 0.31
-     - 0.63
+     - 0.74
+     - 0.53
+     - 0.94
    * - CM_OFFSET_V (mV)
      - model_core, output common mode against vcm
-     - -0.004
-     - -0.288
-     - 0.093
+     - -0.010
+     - -0.398
+     - 0.397
    * - BIAS_START_NS
      - bias_start, settle_ns
-     - 215.9
-     - 365.1
-     - 193.3
+     - 195.9
+     - 225.1
+     - 179.0
    * - P1D_DELAY_NS
      - phase, p1d_fall_ns
      - 2.70
@@ -101,23 +101,23 @@ The stage is woken with en just after a phi1 edge, and the first output is held 
      - ss_cold
      - ff_hot
    * - error_mv (limit 3)
-     - 0.098
-     - 0.081
-     - 0.399
+     - 0.180
+     - 0.151
+     - 0.431
    * - Error of the wake-up's first output (mV)
-     - 0.098
-     - 0.080
-     - 0.399
+     - 0.180
+     - 0.151
+     - 0.431
    * - Closed-loop gain of the model
-     - 1.9977
-     - 1.9979
+     - 1.9966
      - 1.9968
+     - 1.9953
    * - Enable to ready, model and stage (ns)
      - 1220, 1220.3
      - 1220, 1220.5
      - 1220, 1220.2
 
-The largest difference is at full scale at every corner, and the model's output is always the larger in magnitude. At ff_hot the stage's gain is 0.07 % below the model's. The difference is linear in the input, since the stage's own nonlinearity is under 0.01 %, so it is a gain difference and not compression at full swing. Its cause is not traced, and at 0.4 mV it is well inside the row.
+The largest difference is at full scale at every corner, and the model's output is always the larger in magnitude. At ff_hot the stage's gain is 0.08 % below the model's. The difference is linear in the input, since the stage's own nonlinearity is under 0.01 %, so it is a gain difference and not compression at full swing. Its cause is not traced, and at 0.43 mV it is well inside the row.
 
 Linearity
 ---------
@@ -132,27 +132,27 @@ Linearity
      - ss_cold
      - ff_hot
    * - Gain error, model (%)
-     - -0.114
-     - -0.104
+     - -0.168
      - -0.158
+     - -0.235
    * - Gain error, extracted core (%)
-     - -0.131
-     - -0.118
-     - -0.228
+     - -0.201
+     - -0.185
+     - -0.312
    * - Integral nonlinearity, model (%)
      - 0
      - 0
      - 0
    * - Integral nonlinearity, extracted core (%)
-     - 0.0017
-     - 0.0016
-     - 0.0078
+     - 0.0030
+     - 0.0028
+     - 0.0071
    * - Past full scale, 0.3 and 0.35 V, extracted core (%)
-     - 0.054
-     - 0.042
-     - 0.158
+     - 0.095
+     - 0.076
+     - 0.179
 
-No point failed. The model's nonlinearity is zero because the model has no swing limit or gain compression. Its sweep therefore shows only the gain error, and the nonlinearity of the stage is taken from the transistor points. The stage compresses above full scale, most at ff_hot, where the output at 0.35 V is 1.1 mV short of the line. That is the limit of the model's use: past full scale the model overstates the output by up to 1.6 mV (ff_hot, 0.35 V).
+No point failed. The model's nonlinearity is zero because the model has no swing limit or gain compression. Its sweep therefore shows only the gain error, and the nonlinearity of the stage is taken from the transistor points. The stage compresses above full scale, most at ff_hot, where the output at 0.35 V is 1.2 mV short of the line. That is the limit of the model's use: past full scale the model overstates the output by up to 1.8 mV (ff_hot, 0.35 V).
 
 Run time
 --------

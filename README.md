@@ -57,7 +57,7 @@ The project's own rows on one wake-up at full swing, judged on 30 fixed-seed mis
 | Common mode two amplify phases later (mV) | within 15 | 0.35 | 1.80 | -5.06 | 5.76 |
 | Gain from the two later amplify phases | 1.98 to 2.02 | 1.9959 | 0.00067 | 1.9939 | 1.9979 |
 
-Each drawn cell has its own configuration of kind analog, in which signoff runs the kit's DRC deck, LVS and the extraction, and judges one row on that cell extracted (`signoff run signoff/sagwake_ota.toml`, `signoff run signoff/sagwake_cmfb.toml`). Both pass DRC with no error and match in LVS. The drawn OTA gives 63.6 to 66.8 dB of DC gain there, and the drawn CMFB (with the OTA from its schematic) 77.3 to 79.3 deg of common-mode phase margin. The planted layout fault, a via stack left out of the CMFB script, fails LVS there. `make rules` measures LU.b and the wide-metal spaces on both cells with the project's own script, and finds no violation. The layout note (doc/layout.rst) has the floorplans and pictures.
+Each drawn cell has its own configuration of kind analog, in which signoff runs the kit's DRC deck, LVS and the extraction, and judges one row on that cell extracted (`signoff run signoff/sagwake_ota.toml`, `signoff run signoff/sagwake_cmfb.toml`). Both pass DRC with no error and match in LVS. The drawn OTA gives 61.1 to 63.9 dB of DC gain there, and the drawn CMFB (with the OTA from its schematic) 79.7 to 85.9 deg of common-mode phase margin. The planted layout fault, a via stack left out of the CMFB script, fails LVS there. `make rules` measures LU.b and the wide-metal spaces on both cells with the project's own script, and finds no violation. The layout note (doc/layout.rst) has the floorplans and pictures.
 
 The same run judges the sequencer (testbench logic, RTL inside the model, and the Yosys netlist in the reset test) and its OpenROAD flow (testbench flow), each once:
 
