@@ -61,9 +61,11 @@ Results
 
 Every figure below is from ``make crossings``, which runs ``signoff sim
 crossings/sagwake_crossings.toml BENCH --corner`` with all nine crossings for bias_start,
-switch_ron, phase, caps, ota_ac, boost_loop, loop and stage, on the extracted core. Every row of
-the specification and of the project's own configuration that these testbenches print was met
-at every crossing. The supply current row applies at tt only and is given for information.
+switch_ron, phase, caps, ota_ac, boost_loop, loop and stage, on the extracted core. Every
+binding row of the specification and every row of the project's own configuration that these
+testbenches print was met at every crossing. Two rows were missed, and make crossings ended with
+an error for them: the stretch OTA gain of 60 dB at ff_hot_low (59.1 dB), and the supply
+current at ff_hot_low (303 uA), a row that applies at tt only and is given for information.
 
 .. list-table::
    :header-rows: 1
@@ -74,94 +76,109 @@ at every crossing. The supply current row applies at tt only and is given for in
      - Boost phase margin (deg)
      - Stage gain
      - Settling (ns)
+     - Overshoot (%)
      - CM error, worst (mV)
      - Bias start (ns)
    * - ss_hot_low
-     - 62.9
-     - 87.7 / 75.2
-     - 68.3
-     - 1.9957
-     - 72.4
-     - 0.23
-     - 260
+     - 60.3
+     - 86.2 / 84.5
+     - 80.4
+     - 1.9934
+     - 76.0
+     - 0
+     - 0.38
+     - 238
    * - ff_cold_high
-     - 67.7
-     - 86.8 / 77.8
-     - 67.1
-     - 1.9977
-     - 50.6
-     - 0.25
-     - 180
+     - 65.2
+     - 86.3 / 86.5
+     - 79.6
+     - 1.9965
+     - 51.7
+     - 0
+     - 0.88
+     - 163
    * - ff_hot_low
-     - 61.4
-     - 85.9 / 76.3
-     - 67.0
-     - 1.9929
-     - 64.9
-     - 0.33
-     - 204
+     - 59.1 (stretch missed)
+     - 86.0 / 86.6
+     - 80.3
+     - 1.9895
+     - 61.2
+     - 0.0002
+     - 0.26
+     - 199
    * - ss_cold_bcs
-     - 65.4
-     - 87.0 / 78.4
-     - 68.4
-     - 1.9971
-     - 92.6
-     - 0.65
-     - 294
+     - 62.5
+     - 85.2 / 81.1
+     - 80.6
+     - 1.9953
+     - 69.3
+     - 0
+     - 0.57
+     - 210
    * - ff_hot_wcs
-     - 64.6
-     - 86.4 / 75.9
-     - 65.6
-     - 1.9958
-     - 71.0
-     - 0.07
-     - 209
+     - 62.1
+     - 86.0 / 85.3
+     - 78.1
+     - 1.9946
+     - 62.4
+     - 0.0002
+     - 0.44
+     - 191
    * - tt_bcs
-     - 65.5
-     - 86.9 / 77.3
-     - 67.8
-     - 1.9970
-     - 52.6
-     - 0.14
-     - 206
+     - 63.0
+     - 86.2 / 86.4
+     - 80.1
+     - 1.9954
+     - 57.1
+     - 0
+     - 0.56
+     - 189
    * - tt_wcs
-     - 66.8
-     - 87.3 / 76.4
-     - 67.5
-     - 1.9975
-     - 66.1
-     - 0.10
-     - 224
+     - 64.2
+     - 86.3 / 85.5
+     - 79.4
+     - 1.9963
+     - 66.6
+     - 0
+     - 0.57
+     - 202
    * - tt_vdda_low
-     - 65.1
-     - 86.8 / 77.4
-     - 68.1
-     - 1.9968
-     - 73.2
-     - 0.27
-     - 235
+     - 62.3
+     - 86.3 / 86.5
+     - 80.2
+     - 1.9950
+     - 65.8
+     - 0
+     - 0.66
+     - 212
    * - tt_vddd_low
-     - 67.0
-     - 87.4 / 76.4
-     - 67.1
-     - 1.9976
-     - 51.1
-     - 0.16
-     - 201
+     - 64.6
+     - 86.2 / 85.5
+     - 79.3
+     - 1.9964
+     - 58.2
+     - 0
+     - 0.73
+     - 182
 
 The common-mode error is the larger of cm_error and wake_first_cm_error. At every crossing
-ready came 1220 ns after en in the worst wake-up, the first output was within 0.0003 % of the
+ready came 1220 ns after en in the worst wake-up, the first output was within 0.0006 % of the
 output two amplify phases later, and the bias's ramp error was under 0.0001 %. The switches'
 peak on-resistance at vcm was largest at ss_cold_bcs (4.1 kohm, against a budget of 20 kohm),
 the phase drivers' p1d delay lay between 2.05 and 3.64 ns, and the gain capacitors kept a ratio
 of 1.000 on both sides.
 
 The lowest OTA gain and stage gain are both at ff_hot_low, where the output stack cannot hold
-every device in saturation at full swing (design review, B3). The gain there is 1.9929, within
-the row. The sinks' folding node sits close to their triode edge at every corner (design
-review, B1 and P5), and the first output's common mode, which depends on it through the
-precharge level, stays under 0.7 mV from vcm at every crossing without mismatch.
+every device in saturation at full swing (design review, B3 and G2). The gain there is 1.9895,
+within the row but 0.5 % low, against 1.9929 before the OTA's sinks were changed, and the OTA
+gain is 59.1 dB against 61.4 dB. The likely cause is the shorter sinks (7/1.4 um against
+10/2 um) and their lower output resistance, which was not measured on its own. At a gain of 4
+the loop-gain error doubles, so this crossing is where the second gain setting has the least
+room (review case G2). The first output's common
+mode, which depends on the folding node through the precharge level, stays under 0.9 mV from
+vcm at every crossing without mismatch.
 
-A first run of the same crossings with the OTA and CMFB from their schematics
-(``make crossings CROSSING_VIEW=--schematic``) also met every row. Its settling was 54 to 81 ns
-and its lowest OTA gain 61.4 dB, at ff_hot_low.
+The previous circuit (tail 80 uA, sinks of 10/2 um) was run at the same crossings with the OTA
+and CMFB from their schematics (``make crossings CROSSING_VIEW=--schematic``) and extracted,
+and met every row, the stretch gain included (lowest 61.4 dB at ff_hot_low). Its settling was
+50.6 to 92.6 ns extracted, against 51.7 to 76.0 ns now.
