@@ -242,7 +242,7 @@ setting, the remaining leaf cells), and L1 and L2 those of the review of the las
      - Each sink carries 1.25 times the tail (75 uA against 60 uA), with a wider pair for the
        smaller tail, so no cascode cuts off and the boost outputs move by tens of mV. With the
        smaller sink gates and CMFB capacitors of G4 the settling is 62, 83 and 54 ns at tt,
-       ss_cold and ff_hot.
+       ss_cold and ff_hot (``signoff run signoff/sagwake.toml``, extracted core).
      - settling and overshoot at every corner (the overshoot row holds the largest excursion
        past the final value to 1 % of the step), and the node swings before and after the
        fix from the ota_swing testbench in the OTA note.

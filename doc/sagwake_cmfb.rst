@@ -159,4 +159,4 @@ The figures in this section are from design-time scratch runs on the schematics 
 
 - With the OTA's first boost amplifier and its later source-follower reference, the balanced vcmfb was 10 to 14 mV from vbn at some corners, and the first output's common mode came out 30 to 77 mV off. The cause was in the OTA (its folding node did not sit at the bias's replica level). It was fixed there, and the CMFB sizes were kept.
 - With the OTA's sinks split between vbn and vcmfb and Cc of 200 fF, the first output's common mode spread to 23 mV at mean plus three sigma over mismatch. Every sink moved to vcmfb, and Cc and Cs grew to 600 and 200 fF (the common-mode spread note).
-- Cc and Cs of 600 and 200 fF then made up 0.8 pF of each output's 2.2 pF load in the amplify phase, and slowed the differential settling. Once the OTA's sink unit went from 10/2 to a smaller unit at the same W/L (now 7/1.4 um, 294 against 520 um2 of gate on vcmfb), Cc and Cs went down to 123 and 64 fF. On the stage testbench at ss_cold this was worth about 25 ns of settling (the OTA note). The first output's common-mode spread over mismatch grew with it, and the bias replica was kept at eight units to hold it (the common-mode spread note).
+- Cc and Cs of 600 and 200 fF then made up 0.8 pF of each output's 2.2 pF load in the amplify phase, and slowed the differential settling. Once the OTA's sink unit went from 10/2 to a smaller unit at the same W/L (now 7/1.4 um, 294 against 520 um2 of gate on vcmfb), Cc and Cs went down to 123 and 64 fF. On ota_swing at ss_cold, Cc and Cs of 11.5 and 8 um took the settling from 109 to 86 ns at the same OTA currents (scratch runs on the schematics, the OTA note). The first output's common-mode spread over mismatch grew with it, and the bias replica was kept at eight units to hold it (the common-mode spread note).

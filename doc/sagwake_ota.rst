@@ -8,7 +8,7 @@ The OTA is a fully differential folded cascode with a PMOS input pair. The pair 
 
 Each folding node has 15 NMOS sink units of 7/1.4 um (M9, M11), all on vcmfb, so the CMFB controls the whole sink current. A first cut put part of the sinks on vbn, and an error of vbn was then multiplied by the ratio of the whole sink gm to the vcmfb share (the common-mode spread note). The outputs are loaded by PMOS sources of nine units (M3, M4) on vbp with PMOS cascodes (M5, M6) on vbpc, and pulled down through NMOS cascodes M7 and M8 of 18 units each.
 
-Each sink carries 75 uA, 1.25 times the whole tail, so while a full-scale step steers the tail into one folding node its cascode still carries 15 uA. No cascode cuts off, the boost amplifiers stay off the rails and the slew current is half the tail, 30 uA per side. Because the CMFB balances the sinks against the loads and the tail, this ratio is 0.5 + 9/12 by unit count at every corner. The sink unit has the W/L of the earlier 10/2 um unit at half its gate area, which cuts the sink gate capacitance on vcmfb. That capacitance is what the CMFB capacitors must stay large against and what the bias charges at wake-up, so the CMFB capacitors and the bias start both shrink with it (the CMFB and bias notes).
+Each sink carries 75 uA, 1.25 times the whole tail, so while a full-scale step steers the tail into one folding node its cascode still carries 15 uA. No cascode cuts off, the boost amplifiers stay off the rails and the slew current is half the tail, 30 uA per side (29.9 uA at tt from model_core in ``make linearity``). Because the CMFB balances the sinks against the loads and the tail, this ratio is 0.5 + 9/12 by unit count at every corner. The sink unit has the W/L of the earlier 10/2 um unit at half its gate area, which cuts the sink gate capacitance on vcmfb. That capacitance is what the CMFB capacitors must stay large against and what the bias charges at wake-up, so the CMFB capacitors and the bias start both shrink with it (the CMFB and bias notes).
 
 The NMOS cascodes are regulated. At the unit current density the kit's lv NMOS has little output resistance (intrinsic gain near 22 at L 0.5 um), so the plain folded cascode reached only 47 dB. Each folding node therefore has its own boost amplifier: a PMOS pair (MB2, MB3) on a one-unit tail (MB1) with an NMOS mirror load (MB4, MB5). It compares the folding node with the reference fref and drives the cascode gate. This raises the NMOS side's output resistance by the boost gain (18 to 22 dB). The boost output must sit one cascode vgs above the folding node while MB2 stays in saturation, so M7 and M8 are wide for a low vgs, and the mirror diode MB5 is 10 % wider than MB4, which cancels the offset that the two devices' unequal vds would give. Each boost loop is stable on its own (boost_loop, Tian's probe at boostn) without compensation, since the cascode gates load the boost outputs.
 
