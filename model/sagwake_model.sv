@@ -1,4 +1,4 @@
-// Real-number model of the sagwake switched-capacitor gain-of-2 stage.
+// Real-number model of the sagwake switched-capacitor stage, gain 2 or 4.
 `timescale 1ns / 1ps
 
 module sagwake_model #(
@@ -7,9 +7,10 @@ module sagwake_model #(
   parameter real A0_VV           = 0.0,     // OTA DC differential gain
   parameter real UNITY_HZ        = 0.0,     // OTA unity-gain frequency, loaded by the stage
   parameter real SLEW_A          = 0.0,     // OTA output current, input fully steered
-  parameter real CS_F            = 0.0,     // sampling capacitor
-  parameter real CF_F            = 0.0,     // feedback capacitor
-  parameter real CNODE_F         = 0.0,     // summing node in phase 2, Cs + Cf + OTA input
+  parameter real CS_F            = 0.0,     // sampling capacitor, both settings
+  parameter real CF_F            = 0.0,     // feedback capacitor, both settings
+  parameter real CX_F            = 0.0,     // feedback at gain 2, sampling at gain 4
+  parameter real CNODE_F         = 0.0,     // summing node in phase 2, Cs + Cf + Cx + OTA input
   parameter real CLOAD_F         = 0.0,     // load on each output
   parameter real RON_OHM         = 0.0,     // switch on-resistance at mid-rail
   parameter real OFFSET_V        = 0.0,     // OTA input offset
@@ -27,24 +28,31 @@ module sagwake_model #(
   input  logic    phi2,
   input  logic    en,
   input  logic    rst_n,
-  output logic    ready
+  input  logic    gain4,
+  output logic    ready,
+  output logic    gain4_out
 );
 
   localparam real PI = 3.14159265358979;
 
-  // CLOSED LOOP
-  localparam real BETA      = CF_F / CNODE_F;
-  localparam real IDEAL     = (CS_F + CF_F) / CF_F;
-  localparam real GAIN      = IDEAL / (1.0 + 1.0 / (A0_VV * BETA));
-  localparam real OUT_SHIFT = OFFSET_V / BETA / (1.0 + 1.0 / (A0_VV * BETA));
-  localparam real TAU_NS    = 1.0e9 / (2.0 * PI * UNITY_HZ * BETA);
-  localparam real SLEW_V_NS = 2.0 * SLEW_A / (CLOAD_F + CF_F * (1.0 - BETA)) * 1.0e-9;
+  // CLOSED LOOP, gain 2 and gain 4
+  localparam real CTOTAL_F   = CS_F + CF_F + CX_F;
+  localparam real BETA2      = (CF_F + CX_F) / CNODE_F;
+  localparam real BETA4      = CF_F / CNODE_F;
+  localparam real GAIN2      = CTOTAL_F / (CF_F + CX_F) / (1.0 + 1.0 / (A0_VV * BETA2));
+  localparam real GAIN4      = CTOTAL_F / CF_F / (1.0 + 1.0 / (A0_VV * BETA4));
+  localparam real OUT_SHIFT2 = OFFSET_V / BETA2 / (1.0 + 1.0 / (A0_VV * BETA2));
+  localparam real OUT_SHIFT4 = OFFSET_V / BETA4 / (1.0 + 1.0 / (A0_VV * BETA4));
+  localparam real TAU2_NS    = 1.0e9 / (2.0 * PI * UNITY_HZ * BETA2);
+  localparam real TAU4_NS    = 1.0e9 / (2.0 * PI * UNITY_HZ * BETA4);
+  localparam real SLEW2_V_NS = 2.0 * SLEW_A / (CLOAD_F + (CF_F + CX_F) * (1.0 - BETA2)) * 1.0e-9;
+  localparam real SLEW4_V_NS = 2.0 * SLEW_A / (CLOAD_F + CF_F * (1.0 - BETA4)) * 1.0e-9;
 
   // SWITCHES
   localparam real SAMPLE_TAU_NS = RON_OHM * CS_F * 1.0e9;
   localparam real RESET_TAU_NS  = RON_OHM * CLOAD_F * 1.0e9;
 
-  logic pwr_en, pwr_enb, pre;
+  logic pwr_en, pwr_enb, pre, g4;
   logic p1, p1d, p2;
   real  bias_ready_ns;
   real  sampled;     // differential input held on Cs and Cf
@@ -52,19 +60,22 @@ module sagwake_model #(
   real  common;      // output common mode
 
   sagwake_seq seq (
-    .phi1    (phi1),
-    .phi2    (phi2),
-    .en      (en),
-    .rst_n   (rst_n),
-    .pwr_en  (pwr_en),
-    .pwr_enb (pwr_enb),
-    .pre     (pre),
-    .ready   (ready)
+    .phi1      (phi1),
+    .phi2      (phi2),
+    .en        (en),
+    .rst_n     (rst_n),
+    .pwr_en    (pwr_en),
+    .pwr_enb   (pwr_enb),
+    .pre       (pre),
+    .ready     (ready),
+    .gain4     (gain4),
+    .g4        (g4),
+    .gain4_out (gain4_out)
   );
 
   initial begin
     if (A0_VV <= 0.0 || UNITY_HZ <= 0.0 || SLEW_A <= 0.0 || CS_F <= 0.0 || CF_F <= 0.0 ||
-        CNODE_F < CS_F + CF_F || CLOAD_F <= 0.0 || RON_OHM <= 0.0 || BIAS_START_NS <= 0.0 ||
+        CX_F <= 0.0 || CNODE_F < CTOTAL_F || CLOAD_F <= 0.0 || RON_OHM <= 0.0 || BIAS_START_NS <= 0.0 ||
         P1D_DELAY_NS <= 0.0)
       $fatal(1, "sagwake_model: a circuit parameter is missing or out of range");
   end
@@ -111,6 +122,8 @@ module sagwake_model #(
   task automatic step(input real dt_ns);
     real change;
     real limit;
+    real target;
+    real tau_ns;
 
     // bottom plates follow the input until p1d opens
     if (p1d)
@@ -124,14 +137,16 @@ module sagwake_model #(
 
     // flip-around amplify: single pole with a slew limit
     else if (p2 && pwr_en && ($realtime >= bias_ready_ns)) begin
-      change = approach(difference, GAIN * sampled + OUT_SHIFT, TAU_NS, dt_ns) - difference;
-      limit  = SLEW_V_NS * dt_ns;
+      target = g4 ? GAIN4 * sampled + OUT_SHIFT4 : GAIN2 * sampled + OUT_SHIFT2;
+      tau_ns = g4 ? TAU4_NS : TAU2_NS;
+      change = approach(difference, target, tau_ns, dt_ns) - difference;
+      limit  = (g4 ? SLEW4_V_NS : SLEW2_V_NS) * dt_ns;
       if (change > limit)
         change = limit;
       else if (change < -limit)
         change = -limit;
       difference = difference + change;
-      common     = approach(common, vcm + CM_OFFSET_V, TAU_NS, dt_ns);
+      common     = approach(common, vcm + CM_OFFSET_V, tau_ns, dt_ns);
     end
 
     outp = common + difference / 2.0;

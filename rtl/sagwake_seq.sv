@@ -4,10 +4,13 @@ module sagwake_seq (
   input  logic phi2,
   input  logic en,
   input  logic rst_n,
+  input  logic gain4,
   output logic pwr_en,
   output logic pwr_enb,
   output logic pre,
-  output logic ready
+  output logic ready,
+  output logic g4,
+  output logic gain4_out
 );
 
   logic clear_n;  // en and rst_n both high
@@ -37,6 +40,27 @@ module sagwake_seq (
       ready <= 1'b0;
     end else begin
       ready <= sync2;
+    end
+  end
+
+  // GAIN SETTING
+  // gain4 is asynchronous to the clock. g4 takes it at the start of each sample phase and is used
+  // only in the amplify phase 250 ns later, so one flop resolves it. A change inside the flop's
+  // window may land either side, so gain4_out takes g4 again with ready and reports the gain of
+  // the output taken at this phi2 falling edge.
+  always_ff @(posedge phi1 or negedge clear_n) begin
+    if (!clear_n) begin
+      g4 <= 1'b0;
+    end else begin
+      g4 <= gain4;
+    end
+  end
+
+  always_ff @(posedge phi2 or negedge clear_n) begin
+    if (!clear_n) begin
+      gain4_out <= 1'b0;
+    end else begin
+      gain4_out <= g4;
     end
   end
 

@@ -6,7 +6,8 @@ out the supplies, so the order is taken from the kit's own subcircuits here.
 import re
 import sys
 
-PORTS = ["vddd", "vss", "phi1", "phi2", "en", "rst_n", "pwr_en", "pwr_enb", "pre", "ready"]
+PORTS = ["vddd", "vss", "phi1", "phi2", "en", "rst_n", "gain4", "pwr_en", "pwr_enb", "pre", "ready", "g4",
+         "gain4_out"]
 SUPPLIES = {"VDD": "vddd", "VSS": "vss"}
 
 
