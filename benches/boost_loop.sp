@@ -1,4 +1,5 @@
 * sagwake boost loop testbench: loop gain of the n-side cascode boost by Tian's method, amplify phase
+.param frozen_gain4=0
 .include $ROOT/benches/frozen_fixture.inc
 .include boost_probe.spice
 

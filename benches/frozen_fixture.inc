@@ -12,6 +12,9 @@
 .param rsource=500
 .param vpin_gp=0 vpin_gn=0 vpin_cmfb=0 vpin_outp=0 vpin_outn=0
 
+* The deck that includes it sets frozen_gain4, the gain setting of both copies (0 for gain 2,
+* 1 for gain 4).
+
 * SUPPLIES AND REFERENCE OF COPY B
 * copies of copy a's sources, at gain 0 until the transient is over
 edda vdda_src 0 a_vdda_src 0 0
@@ -38,16 +41,23 @@ rphi1 a_phi1_src a_phi1 50
 rphi2 a_phi2_src a_phi2 50
 vpre a_pre_src 0 pwl(0 {vddd} 500n {vddd} 501n 0)
 rpre a_pre_src a_pre 50
-xphase_a a_vddd 0 a_phi1 a_phi2 a_pre a_p1 a_p1b a_p1d a_p1db a_p2 a_p2b sagwake_phase
+ea_g4 a_g4 0 a_vddd 0 {frozen_gain4}
+xphase_a a_vddd 0 a_phi1 a_phi2 a_pre a_g4 a_p1 a_p1b a_p1d a_p1db a_p2 a_p2b a_p2f a_p2fb a_p2s a_p2sb
++ sagwake_phase
 xstage_a a_vdda 0 a_vcm a_vcm a_outp a_outn a_vcm a_vgp a_vgn a_vcmfb a_p1 a_p1b a_p1d a_p1db
-+ a_p2 a_p2b a_pre a_vddd 0 sagwake_stage
++ a_p2 a_p2b a_p2f a_p2fb a_p2s a_p2sb a_pre a_vddd 0 sagwake_stage
 ca_loadp a_outp 0 1p
 ca_loadn a_outn 0 1p
 
 * COPY B, HELD IN PHASE 2
 ehigh high_src 0 a_vddd_src 0 0
 rhigh high_src high 50
-xnetwork_b vdda 0 vcm vcm b_vgp b_vgn b_outp b_outn vcm 0 high 0 high high 0 sagwake_network
+eflex_f b_p2f 0 high 0 {1 - frozen_gain4}
+eflex_fb b_p2fb 0 high 0 {frozen_gain4}
+eflex_s b_p2s 0 high 0 {frozen_gain4}
+eflex_sb b_p2sb 0 high 0 {1 - frozen_gain4}
+xnetwork_b vdda 0 vcm vcm b_vgp b_vgn b_outp b_outn vcm 0 high 0 high high 0 b_p2f b_p2fb b_p2s b_p2sb
++ sagwake_network
 xcmfb_b vdda 0 b_outp b_outn b_vcmfb vcm b_vbn 0 high high 0 0 sagwake_cmfb
 xbias_b vdda 0 high 0 b_vbp b_vbpc b_vbnc b_vbn sagwake_bias
 cb_loadp b_outp 0 1p

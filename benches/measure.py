@@ -180,3 +180,77 @@ def stage_figures(table, vddd, reference_phases=2, tolerance=1e-3):
         figures[f"first_error_pct_wake{number}"] = wake[1]
         figures[f"first_cm_error_mv_wake{number}"] = wake[2]
     return figures
+
+
+def gain_flags(table, vddd):
+    """Level of gain4_out (True for gain 4) at every phi2 falling edge while ready is high."""
+    time = table["time"]
+    half = vddd / 2
+    flags = []
+    for end in crossings(time, table["v(phi2)"], half, "fall"):
+        if value_at(time, table["v(ready)"], end) > half:
+            flags.append(value_at(time, table["v(gain4_out)"], end) > half)
+    if not flags:
+        raise MeasureError("ready is never high at a phi2 falling edge")
+    return flags
+
+
+def mode_figures(table, vddd, window=1e-9, gains=(2.0, 4.0)):
+    """Figures of the mode testbench, which changes gain4 while the stage runs.
+
+    Every output taken while ready is high must be at the gain that gain4_out reports for it,
+    and at the setting that gain4 held at the phi1 rising edge that started its sample, except
+    where gain4 crossed within window of that edge, where either setting is right. Each output
+    is compared with the last output of the run at the same setting and input.
+    """
+    time = table["time"]
+    half = vddd / 2
+    differential = table["v(outp)"] - table["v(outn)"]
+    common = (table["v(outp)"] + table["v(outn)"]) / 2 - table["v(vcm)"]
+    input_difference = table["v(inp)"] - table["v(inn)"]
+    phi1_rise = crossings(time, table["v(phi1)"], half, "rise")
+    phi1_fall = crossings(time, table["v(phi1)"], half, "fall")
+    phi2_rise = crossings(time, table["v(phi2)"], half, "rise")
+    phi2_fall = crossings(time, table["v(phi2)"], half, "fall")
+    ready_rise = crossings(time, table["v(ready)"], half, "rise")
+    gain4_edges = np.concatenate([crossings(time, table["v(gain4)"], half, edge) for edge in ("rise", "fall")])
+    if ready_rise.size == 0:
+        raise MeasureError("ready never rises")
+
+    outputs = []
+    ready_low = 0
+    wrong = 0
+    for end in phi2_fall[phi2_fall > ready_rise[0]]:
+        if value_at(time, table["v(ready)"], end) < half:
+            ready_low += 1
+            continue
+        start = last_before(phi2_rise, end)
+        edge = last_before(phi1_rise, start)
+        sampled = value_at(time, input_difference, last_before(phi1_fall, start))
+        if sampled == 0:
+            raise MeasureError(f"the input sampled for the output at {end:.4g} s is zero")
+        reported = value_at(time, table["v(gain4_out)"], end) > half
+        scheduled = value_at(time, table["v(gain4)"], edge) > half
+        either = bool(np.any(np.abs(gain4_edges - edge) < window))
+        value = value_at(time, differential, end)
+        ratio = value / sampled
+        nearest = min(range(len(gains)), key=lambda k: abs(ratio - gains[k]))
+        if nearest != int(reported) or (reported != scheduled and not either):
+            wrong += 1
+        outputs.append((int(reported), np.sign(sampled), value, abs(value_at(time, common, end))))
+    if len(outputs) < 2:
+        raise MeasureError("fewer than two outputs while ready is high")
+
+    errors = []
+    for index, (setting, sign, value, _) in enumerate(outputs):
+        later = [other for other in outputs[index:] if other[0] == setting and other[1] == sign]
+        reference = later[-1][2]
+        errors.append(abs(value - reference) / abs(reference) * 100)
+    return {
+        "mode_error_pct": max(errors),
+        "mode_cm_mv": max(output[3] for output in outputs) * 1e3,
+        "mode_wrong_gain": wrong,
+        "mode_ready_low": ready_low,
+        "mode_outputs": len(outputs),
+        "mode_gain4_outputs": sum(output[0] for output in outputs),
+    }

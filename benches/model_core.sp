@@ -1,11 +1,13 @@
 * sagwake model parameters of the core in the amplify phase: summing node, slew current, offset
+.param frozen_gain4=0
 .include $ROOT/benches/frozen_fixture.inc
 xota_b vdda 0 b_vgp b_vgn b_otap b_otan b_vbp b_vbpc b_vbnc b_vcmfb sagwake_ota
 
 * COPY C
 * Copy b's network and OTA again, on copy b's bias, with its inputs, outputs and vcmfb held by
 * sources at copy a's DC.
-xnetwork_c vdda 0 vcm vcm c_vgp c_vgn c_outp c_outn vcm 0 high 0 high high 0 sagwake_network
+xnetwork_c vdda 0 vcm vcm c_vgp c_vgn c_outp c_outn vcm 0 high 0 high high 0 b_p2f b_p2fb b_p2s b_p2sb
++ sagwake_network
 xota_c vdda 0 c_vgp c_vgn c_outp c_outn b_vbp b_vbpc b_vbnc c_vcmfb sagwake_ota
 vc_gp c_vgp 0 dc 0 ac 0
 vc_gn c_vgn 0 dc 0 ac 0

@@ -1,24 +1,4 @@
 * sagwake output noise testbench, amplify phase (estimate from .noise)
-.include $ROOT/benches/frozen_fixture.inc
-xota_b vdda 0 b_vgp b_vgn b_otap b_otan b_vbp b_vbpc b_vbnc b_vcmfb sagwake_ota
-
-.control
-save v(a_vgp) v(a_vgn) v(a_vcmfb) v(a_outp) v(a_outn) v(b_outp) v(b_outn) v(b_vgp) v(b_vgn)
-+ v(b_vcmfb) v(vcm)
-.include $ROOT/benches/frozen_dc.ctl
-
-* differential output noise from 1 kHz, well below the closed-loop bandwidth, to 2 GHz
-* The save list of the transient would leave .noise with nothing to write, so it is cleared.
-delete all
-noise v(b_outp, b_outn) vgp_pin dec 20 1k 2G
-setplot noise2
-let out_uv = onoise_total*1e6
-echo "out_uv = $&out_uv"
-
-* density for the datasheet
-setplot noise1
-set wr_singlescale
-set wr_vecnames
-wrdata noise.dat onoise_spectrum
-.endc
+.param frozen_gain4=0
+.include $ROOT/benches/noise_body.inc
 .end

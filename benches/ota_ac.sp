@@ -1,4 +1,5 @@
 * sagwake OTA open-loop gain testbench, amplify-phase operating point
+.param frozen_gain4=0
 .include $ROOT/benches/frozen_fixture.inc
 xota_b vdda 0 b_vgp b_vgn b_otap b_otan b_vbp b_vbpc b_vbnc b_vcmfb sagwake_ota
 

@@ -2,6 +2,7 @@
 .include $ROOT/benches/stage_fixture.inc
 
 vin vid_src 0 0.25
+vgain4 gain4_src 0 0
 vrst rst_src 0 {vddd}
 ven en_src 0 0
 

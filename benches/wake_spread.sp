@@ -6,6 +6,7 @@
 * +0.25 V through the wake-up and the first amplify phase, -0.25 V for the next, then +0.25 V.
 * Each level changes in the middle of phase 2, well before it is sampled.
 vin vid_src 0 pwl(0 {vid} 1600n {vid} 1605n {-vid} 2100n {-vid} 2105n {vid})
+vgain4 gain4_src 0 0
 vrst rst_src 0 {vddd}
 ven en_src 0 pwl(0 0 40n 0 41n {vddd})
 

@@ -6,7 +6,8 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
-from measure import MeasureError, crossings, overshoot, read_table, settle_time, stage_figures  # noqa: E402
+from measure import (MeasureError, crossings, gain_flags, mode_figures, overshoot, read_table,  # noqa: E402
+                     settle_time, stage_figures)
 
 VDDD = 1.2
 PERIOD = 500e-9
@@ -198,3 +199,113 @@ def test_read_table_frequency_scale(tmp_path):
     assert list(table["frequency"]) == [1e3, 1e6]
     with pytest.raises(MeasureError):
         read_table(path, ["dm_db"])
+
+
+def synthetic_mode(settings=(0, 0, 0, 1, 1, 1, 0, 0, 0), reported=None, errors=None, cm=0.002,
+                   ready_gap=None, edge_offset=100e-9):
+    """A mode run: one output a period from 1.99 us on, at the setting that gain4 held at the
+    phi1 edge starting its sample, gain4 changing edge_offset after that edge."""
+    periods = len(settings) + 3
+    time = np.arange(0, periods * PERIOD, STEP)
+    phi1 = square(time, 10e-9, 230e-9)
+    phi2 = square(time, 260e-9, 230e-9)
+    ready = np.where(time > 1.6e-6, VDDD, 0.0)
+    if ready_gap is not None:
+        ready[(time > ready_gap[0]) & (time < ready_gap[1])] = 0.0
+    vid = np.where(np.mod(time - 375e-9, 2 * PERIOD) < PERIOD, -0.125, 0.125)
+    gain4 = np.zeros_like(time)
+    gain4_out = np.zeros_like(time)
+    differential = np.zeros_like(time)
+    reported = settings if reported is None else reported
+    errors = [0.0] * len(settings) if errors is None else errors
+    for index, setting in enumerate(settings):
+        period = index + 3
+        edge = 10e-9 + period * PERIOD
+        if setting:
+            gain4[(time >= edge - PERIOD + edge_offset) & (time < edge + edge_offset)] = VDDD
+        start = 260e-9 + period * PERIOD
+        inside = (time >= start) & (time < start + 250e-9)
+        sampled = vid[np.searchsorted(time, start - 30e-9)]
+        differential[inside] = (4.0 if setting else 2.0) * sampled * (1 + errors[index])
+        if reported[index]:
+            gain4_out[(time >= start) & (time < start + PERIOD)] = VDDD
+    vcm = np.full_like(time, 0.6)
+    return {
+        "time": time,
+        "v(outp)": vcm + cm + differential / 2,
+        "v(outn)": vcm + cm - differential / 2,
+        "v(vcm)": vcm,
+        "v(inp)": vcm + vid / 2,
+        "v(inn)": vcm - vid / 2,
+        "v(phi1)": phi1,
+        "v(phi2)": phi2,
+        "v(ready)": ready,
+        "v(gain4)": gain4,
+        "v(gain4_out)": gain4_out,
+    }
+
+
+def test_mode_known_answers():
+    figures = mode_figures(synthetic_mode(), VDDD)
+    assert figures["mode_outputs"] == 9
+    assert figures["mode_gain4_outputs"] == 3
+    assert figures["mode_wrong_gain"] == 0
+    assert figures["mode_ready_low"] == 0
+    assert figures["mode_error_pct"] == pytest.approx(0, abs=1e-6)
+    assert figures["mode_cm_mv"] == pytest.approx(2.0, abs=1e-3)
+
+
+def test_mode_error_against_later_outputs_either_order():
+    early = [0.0, 0.0, 0.0, 0.003, 0.0, 0.0, 0.001, 0.0, 0.0]
+    late = [0.0, 0.0, 0.0, 0.001, 0.0, 0.0, 0.003, 0.0, 0.0]
+    assert mode_figures(synthetic_mode(errors=early), VDDD)["mode_error_pct"] == pytest.approx(0.3, rel=1e-3)
+    assert mode_figures(synthetic_mode(errors=late), VDDD)["mode_error_pct"] == pytest.approx(0.3, rel=1e-3)
+
+
+def test_mode_output_at_other_gain_than_reported():
+    settings = (0, 0, 0, 1, 1, 1, 0, 0, 0)
+    reported = (0, 0, 0, 0, 1, 1, 0, 0, 0)
+    assert mode_figures(synthetic_mode(settings, reported=reported), VDDD)["mode_wrong_gain"] == 1
+
+
+def test_mode_setting_one_sample_late():
+    # the stage and gain4_out agree, but the change reached the sample after the one it was due for
+    table = synthetic_mode((0, 0, 0, 1, 1, 1, 0, 0, 0))
+    late = synthetic_mode((0, 0, 0, 0, 1, 1, 1, 0, 0))
+    table["v(gain4)"] = late["v(gain4)"]
+    shifted = synthetic_mode((0, 0, 0, 1, 1, 1, 0, 0, 0))
+    assert mode_figures(shifted, VDDD)["mode_wrong_gain"] == 0
+    assert mode_figures(table, VDDD)["mode_wrong_gain"] == 2
+
+
+def test_mode_change_inside_window_either_way():
+    # the stage took both changes one sample late, which is right only inside the window
+    def late_by(before):
+        table = synthetic_mode((0, 0, 0, 0, 1, 1, 1, 0, 0))
+        time = table["time"]
+        rise, fall = 10e-9 + 6 * PERIOD - before, 10e-9 + 9 * PERIOD - before
+        table["v(gain4)"] = np.where((time >= rise) & (time < fall), VDDD, 0.0)
+        return mode_figures(table, VDDD)["mode_wrong_gain"]
+
+    assert late_by(0.3e-9) == 0
+    assert late_by(5e-9) == 2
+
+
+def test_mode_ready_low_counted():
+    figures = mode_figures(synthetic_mode(ready_gap=(3.3e-6, 3.6e-6)), VDDD)
+    assert figures["mode_ready_low"] == 1
+    assert figures["mode_outputs"] == 8
+
+
+def test_mode_missing_column_fails(tmp_path):
+    path = tmp_path / "mode.dat"
+    path.write_text("time v(outp)\n0 0.6\n1e-9 0.6\n")
+    with pytest.raises(MeasureError):
+        read_table(str(path), ["v(outp)", "v(gain4_out)"])
+
+
+def test_mode_without_ready_fails():
+    table = synthetic_mode()
+    table["v(ready)"] = np.zeros_like(table["time"])
+    with pytest.raises(MeasureError):
+        mode_figures(table, VDDD)

@@ -21,9 +21,9 @@ vpre pre_src 0 pwl(0 0 20n 0 21n {vddd} 1011n {vddd} 1012n 0)
 rpre pre_src pre 50
 
 * STAGE AND LOADS
-xphase vddd 0 phi1 phi2 pre p1 p1b p1d p1db p2 p2b sagwake_phase
-xstage vdda 0 inp inn outp outn vcm vgp vgn vcmfb p1 p1b p1d p1db p2 p2b pre pwr_en pwr_enb
-+ sagwake_stage
+xphase vddd 0 phi1 phi2 pre 0 p1 p1b p1d p1db p2 p2b p2f p2fb p2s p2sb sagwake_phase
+xstage vdda 0 inp inn outp outn vcm vgp vgn vcmfb p1 p1b p1d p1db p2 p2b p2f p2fb p2s p2sb pre pwr_en
++ pwr_enb sagwake_stage
 cloadp outp 0 1p
 cloadn outn 0 1p
 

@@ -8,6 +8,7 @@
 * measured amplify phase (3760 to 3990 ns) takes the output from -0.5 V to +0.5 V.
 vin vid_src 0 pwl(0 {vid} 2875n {vid} 2880n {-vid} 3375n {-vid} 3380n {vid} 3875n {vid}
 + 3880n {-vid})
+vgain4 gain4_src 0 0
 vrst rst_src 0 pwl(0 0 100n 0 101n {vddd})
 ven en_src 0 pwl(0 0 540n 0 541n {vddd})
 
