@@ -9,7 +9,7 @@ STDCELL_VERILOG = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13
 RTL = "rtl/sagwake_seq.sv"
 NETLIST = "build/seq/sagwake_seq.v"
 NETLIST_SOURCES = [RTL, "scripts/synth_seq.ys"]
-BENCH_SOURCES = ["benches/logic_tb.sv", "model/sagwake_model.sv", RTL]
+BENCH = ["benches/logic_tb.sv", "model/sagwake_model.sv"]
 RESET_BENCH = "benches/logic_reset.sv"
 TIMEOUT_S = 900
 
@@ -61,11 +61,11 @@ def reset_figures(text):
     return summary(text, "reset_unknowns"), samples
 
 
-def total_unknowns(runs):
-    """Unknowns over every run, as {name: (unknowns, samples)}."""
+def total(runs, what):
+    """Failures or unknowns over every run, as {name: (count, checks or samples)}."""
     if not runs:
-        raise LogicError("no reset run")
-    return sum(unknowns for unknowns, _ in runs.values())
+        raise LogicError(f"no {what} run")
+    return sum(count for count, _ in runs.values())
 
 
 def used_cells(netlist):
@@ -125,31 +125,37 @@ def main():
     try:
         os.makedirs(folder, exist_ok=True)
         check_fresh(project(NETLIST), [project(path) for path in NETLIST_SOURCES])
-
-        # SEQUENCER AROUND THE MODEL
-        bench = simulate("logic_tb", "logic_tb", [project(path) for path in BENCH_SOURCES], folder)
-        failures, checks = bench_figures(bench)
-
-        # RESET TEST, RTL AND NETLIST
-        runs = {"rtl": reset_figures(simulate("reset_rtl", "logic_reset", [project(RESET_BENCH), project(RTL)],
-                                              folder))}
         with open(project(NETLIST)) as handle:
             cells = used_cells(handle.read())
         with open(os.path.join(STDCELL_VERILOG, "sg13g2_stdcell.v")) as handle:
             models = cell_models(handle.read(), cells)
         with open(os.path.join(folder, "cells.v"), "w") as handle:
             handle.write(models)
-        sources = [project(RESET_BENCH), project(NETLIST), "cells.v", os.path.join(STDCELL_VERILOG, "sg13g2_udp.v")]
-        runs["netlist"] = reset_figures(simulate("reset_netlist", "logic_reset", sources, folder))
-        unknowns = total_unknowns(runs)
+        designs = {"rtl": [project(RTL)],
+                   "netlist": [project(NETLIST), "cells.v", os.path.join(STDCELL_VERILOG, "sg13g2_udp.v")]}
+
+        # SEQUENCER AROUND THE MODEL, RTL AND NETLIST
+        benches = {}
+        outputs = {}
+        for name, design in designs.items():
+            outputs[name] = simulate(f"logic_tb_{name}", "logic_tb", [project(path) for path in BENCH] + design,
+                                     folder)
+            benches[name] = bench_figures(outputs[name])
+        failures = total(benches, "logic_tb")
+
+        # RESET TEST, RTL AND NETLIST
+        runs = {name: reset_figures(simulate(f"reset_{name}", "logic_reset", [project(RESET_BENCH)] + design, folder))
+                for name, design in designs.items()}
+        unknowns = total(runs, "reset")
     except (OSError, LogicError) as error:
         print(f"logic_bench: {error}", file=sys.stderr)
         return 1
 
-    print(f"# logic_tb made {checks} checks")
-    for line in bench.splitlines():
-        if line.startswith("FAIL "):
-            print(f"# {line}")
+    for name, (count, checks) in benches.items():
+        print(f"# logic_tb on the {name}: {count} failures in {checks} checks")
+        for line in outputs[name].splitlines():
+            if line.startswith("FAIL "):
+                print(f"# {line}")
     print(f"failures = {failures}")
     for name, (count, samples) in runs.items():
         print(f"# logic_reset on the {name}: {count} unknown outputs in {samples} samples")

@@ -8,9 +8,10 @@ module logic_tb;
   localparam real A0_VV         = 10.0 ** (55.0 / 20.0);  // ota_gain limit
   localparam real SETTLE_NS     = 150.0;                  // settling limit, to 0.1 %
 
-  // nominal values of the design
+  // nominal values of the design, eight units of 100 fF a side
   localparam real CS_F         = 400.0e-15;
-  localparam real CF_F         = 400.0e-15;
+  localparam real CF_F         = 200.0e-15;
+  localparam real CX_F         = 200.0e-15;
   localparam real CNODE_F      = 930.0e-15;
   localparam real CLOAD_F      = 1.02e-12;
   localparam real SLEW_A       = 30.0e-6;
@@ -21,18 +22,28 @@ module logic_tb;
   localparam real OFFSET_V    = 0.0;
   localparam real CM_OFFSET_V = 0.0;
 
-  // single pole that settles to 0.1 % in SETTLE_NS at the feedback factor
+  // Single pole that settles to 0.1 % in SETTLE_NS at gain 4's feedback factor. Gain 4 is held to the
+  // same settling row and settles slower, so gain 2 then settles in half the time.
   localparam real TAU_NS   = SETTLE_NS / $ln(1000.0);
   localparam real UNITY_HZ = 1.0e9 / (2.0 * PI * (CF_F / CNODE_F) * TAU_NS);
+
+  // closed-loop gains with the finite OTA gain
+  localparam real CTOTAL_F = CS_F + CF_F + CX_F;
+  localparam real GAIN2_VV = CTOTAL_F / (CF_F + CX_F) / (1.0 + CNODE_F / (A0_VV * (CF_F + CX_F)));
+  localparam real GAIN4_VV = CTOTAL_F / CF_F / (1.0 + CNODE_F / (A0_VV * CF_F));
 
   // LIMITS
   localparam real FINAL_TOLERANCE = 1.0e-3;   // wake_first_error limit
   localparam real CM_LIMIT_V      = 15.0e-3;  // wake_first_cm_error limit
+  localparam real GAIN_TOLERANCE  = 1.0e-2;   // gain rows of both settings
   localparam real VCM_V           = 0.6;
-  localparam real LEVEL_V         = 0.25;     // differential input of the stage testbench
+  localparam real LEVEL_V         = 0.125;    // differential full scale at gain 4
 
   // en rising this close before a phi1 edge may miss it in silicon (the deck's edges take 1 ns)
   localparam real MISSED_EDGE_NS = 1.0;
+
+  // A gain4 change this close before a phi1 edge, or on it, may land on either side of g4's window
+  localparam real GAIN_WINDOW_NS = 1.0;
 
   // Every check waits 1 ps after its event, so that the zero-delay events of that time step are
   // over. Stimulus must therefore keep 10 ps or more from every other event.
@@ -46,25 +57,35 @@ module logic_tb;
   localparam real PHI2_FALL_NS = 490.5;
   localparam real SWEEP_STEP_NS = 2.5;
 
+  // gain4 changes on and near the edges, from the start of a period
+  real edge_offsets_ns [0:12] = '{
+    PHI1_RISE_NS, PHI1_RISE_NS - 0.01, PHI1_RISE_NS + 0.01, PHI1_RISE_NS - 0.5, PHI1_RISE_NS + 0.5,
+    PHI1_RISE_NS - 2.0, PHI1_RISE_NS + 2.0, PHI1_FALL_NS, PHI2_RISE_NS, PHI2_RISE_NS - 0.01,
+    PHI2_RISE_NS + 0.01, PHI2_FALL_NS, PHI2_FALL_NS + 0.01};
+
   real  inp, inn, vcm, outp, outn;
   logic phi1 = 1'b0;
   logic phi2 = 1'b0;
   logic en, rst_n;
+  logic gain4 = 1'b0;
   logic ready;
+  logic gain4_out;
   logic clock_held = 1'b0;
 
   sagwake_model #(
-    .A0_VV(A0_VV), .UNITY_HZ(UNITY_HZ), .SLEW_A(SLEW_A), .CS_F(CS_F), .CF_F(CF_F),
+    .A0_VV(A0_VV), .UNITY_HZ(UNITY_HZ), .SLEW_A(SLEW_A), .CS_F(CS_F), .CF_F(CF_F), .CX_F(CX_F),
     .CNODE_F(CNODE_F), .CLOAD_F(CLOAD_F), .RON_OHM(RON_OHM), .OFFSET_V(OFFSET_V),
     .CM_OFFSET_V(CM_OFFSET_V), .BIAS_START_NS(BIAS_START_NS), .P1D_DELAY_NS(P1D_DELAY_NS)
   ) dut (
     .inp(inp), .inn(inn), .vcm(vcm), .outp(outp), .outn(outn),
-    .phi1(phi1), .phi2(phi2), .en(en), .rst_n(rst_n), .ready(ready)
+    .phi1(phi1), .phi2(phi2), .en(en), .rst_n(rst_n), .gain4(gain4), .ready(ready),
+    .gain4_out(gain4_out)
   );
 
   wire pwr_en  = dut.seq.pwr_en;
   wire pwr_enb = dut.seq.pwr_enb;
   wire pre     = dut.seq.pre;
+  wire g4      = dut.seq.g4;
   wire awake   = en & rst_n;
 
   // CLOCK GENERATOR
@@ -98,6 +119,9 @@ module logic_tb;
   integer release_checks = 0;
   integer ready_checks = 0;
   integer output_checks = 0;
+  integer window_samples = 0;  // samples with gain4 changing in g4's window
+  integer gain_checks = 0;     // outputs checked against the gain that gain4_out reports
+  integer gain4_outputs = 0;   // of them at gain 4
 
   task automatic check(input bit good, input string name, input string detail);
     checks++;
@@ -146,11 +170,16 @@ module logic_tb;
   end
 
   // LEVELS AT EVERY CHANGE
-  always @(en, rst_n, phi1, phi2, pwr_en, pwr_enb, pre, ready) begin
+  always @(en, rst_n, gain4, phi1, phi2, pwr_en, pwr_enb, pre, ready, g4, gain4_out) begin
     #(SETTLED_NS);
     if (reset_seen)
       check((^{pwr_en, pwr_enb, pre, ready}) !== 1'bx, "outputs known",
             $sformatf("pwr_en %b pwr_enb %b pre %b ready %b", pwr_en, pwr_enb, pre, ready));
+    if (reset_seen)
+      check((^{g4, gain4_out}) !== 1'bx, "g4 and gain4_out known", $sformatf("g4 %b gain4_out %b", g4, gain4_out));
+    if (awake === 1'b0)
+      check(g4 === 1'b0 && gain4_out === 1'b0, "g4 and gain4_out low while disabled",
+            $sformatf("g4 %b gain4_out %b", g4, gain4_out));
     check(pwr_en === (en & rst_n) && pwr_enb === ~(en & rst_n), "pwr_en and pwr_enb follow en and rst_n",
           $sformatf("en %b rst_n %b pwr_en %b pwr_enb %b", en, rst_n, pwr_en, pwr_enb));
     check(!(pre === 1'b1 && ready === 1'b1), "pre and ready never high together", "both high");
@@ -243,12 +272,98 @@ module logic_tb;
             $sformatf("en and rst_n fell at %.3f ns", sleep_ns));
   end
 
+  // GAIN SETTING
+  // The reference keeps its own g4 and gain4_out. Where gain4 changed inside g4's window, or en rose
+  // so close to the edge that the flop may miss it, it takes either possible value from g4 and then
+  // holds gain4_out to it.
+  logic   gain4_before = 1'b0;  // gain4 before its last change
+  real    gain4_ns = -1.0e9;    // last change of gain4
+  logic   expected_g4 = 1'b0;
+  logic   expected_out = 1'b0;
+  real    sample_ns = -1.0;     // phi1 edge that started the sample in progress
+  logic   sample_g4 = 1'b0;     // gain that this sample took
+
+  task automatic check_gain_flops(input string where);
+    check(g4 === expected_g4 && gain4_out === expected_out, {"g4 and gain4_out at ", where},
+          $sformatf("g4 %b gain4_out %b against %b %b", g4, gain4_out, expected_g4, expected_out));
+  endtask
+
+  always @(negedge awake) begin
+    expected_g4  = 1'b0;
+    expected_out = 1'b0;
+  end
+
+  always @(posedge phi1) begin
+    real  edge_ns;
+    logic changing;
+    logic missed;
+    logic good;
+
+    edge_ns = $realtime;
+    #(SETTLED_NS);
+    if (awake === 1'b1) begin
+      changing = gain4_ns >= edge_ns - GAIN_WINDOW_NS;
+      missed   = wake_ns >= edge_ns - MISSED_EDGE_NS;
+      good     = g4 === gain4 || (changing && g4 === gain4_before) || (missed && g4 === expected_g4);
+      check(good, "g4 takes gain4 at a phi1 rising edge",
+            $sformatf("gain4 %b (%b before %.3f ns), g4 %b", gain4, gain4_before, gain4_ns, g4));
+      expected_g4 = good ? g4 : gain4;
+      sample_ns   = edge_ns;
+      sample_g4   = expected_g4;
+      if (changing)
+        window_samples++;
+    end
+    check_gain_flops("a phi1 rising edge");
+  end
+
+  always @(negedge phi1) begin
+    #(SETTLED_NS);
+    check_gain_flops("a phi1 falling edge");
+  end
+
+  always @(posedge phi2) begin
+    #(SETTLED_NS);
+    if (awake === 1'b1)
+      expected_out = expected_g4;
+    check_gain_flops("a phi2 rising edge");
+  end
+
+  always @(negedge phi2) begin
+    #(SETTLED_NS);
+    check_gain_flops("a phi2 falling edge");
+    if (awake === 1'b1 && sample_ns >= wake_ns)
+      check(gain4_out === sample_g4, "gain4_out gives the gain4 level that its sample took",
+            $sformatf("gain4_out %b, sample from %.3f ns at %b", gain4_out, sample_ns, sample_g4));
+  end
+
+  always @(g4) begin
+    real change_ns;
+
+    change_ns = $realtime;
+    #(SETTLED_NS);
+    check((awake === 1'b1 && change_ns == phi1_rise_ns) || (g4 === 1'b0 && change_ns == sleep_ns),
+          "g4 changes only at a phi1 rising edge or with a clear",
+          $sformatf("g4 %b, last phi1 edge at %.3f ns", g4, phi1_rise_ns));
+  end
+
+  always @(gain4_out) begin
+    real change_ns;
+
+    change_ns = $realtime;
+    #(SETTLED_NS);
+    check((awake === 1'b1 && change_ns == phi2_rise_ns) || (gain4_out === 1'b0 && change_ns == sleep_ns),
+          "gain4_out changes only at a phi2 rising edge or with a clear",
+          $sformatf("gain4_out %b, last phi2 edge at %.3f ns", gain4_out, phi2_rise_ns));
+  end
+
   // STAGE OUTPUT WHILE READY
   // Each output is compared with the one two amplify phases later, taken as final, while the input
-  // has been held for a period before the first of them.
+  // has been held for a period before the first of them and gain4 since before its sample. Every
+  // output must also be at the gain that gain4_out reports.
   real    input_ns = 0.0;  // last change of the input
   real    output_ns [0:2];
   real    output_v [0:2];
+  real    output_sample_ns [0:2];
   integer outputs = 0;     // kept since ready last changed
 
   always @(ready)
@@ -256,19 +371,32 @@ module logic_tb;
 
   always @(negedge phi2) begin
     real common;
+    real target;
 
     if (ready === 1'b1) begin
       common = (outp + outn) / 2.0;
       check(magnitude(common - vcm) <= CM_LIMIT_V, "output common mode within 15 mV of vcm",
             $sformatf("%.3f mV from vcm", (common - vcm) * 1.0e3));
-      output_ns[0] = output_ns[1];
-      output_v[0]  = output_v[1];
-      output_ns[1] = output_ns[2];
-      output_v[1]  = output_v[2];
-      output_ns[2] = $realtime;
-      output_v[2]  = outp - outn;
+      target = (gain4_out === 1'b1 ? GAIN4_VV : GAIN2_VV) * (inp - inn);
+      gain_checks++;
+      if (gain4_out === 1'b1)
+        gain4_outputs++;
+      check((gain4_out === 1'b0 || gain4_out === 1'b1) &&
+            magnitude(outp - outn - target) <= GAIN_TOLERANCE * magnitude(target),
+            "output at the gain that gain4_out reports",
+            $sformatf("%.6f V from %.6f V in, gain4_out %b", outp - outn, inp - inn, gain4_out));
+      output_ns[0]        = output_ns[1];
+      output_v[0]         = output_v[1];
+      output_sample_ns[0] = output_sample_ns[1];
+      output_ns[1]        = output_ns[2];
+      output_v[1]         = output_v[2];
+      output_sample_ns[1] = output_sample_ns[2];
+      output_ns[2]        = $realtime;
+      output_v[2]         = outp - outn;
+      output_sample_ns[2] = sample_ns;
       outputs++;
-      if (outputs >= 3 && input_ns <= output_ns[0] - PERIOD_NS) begin
+      if (outputs >= 3 && input_ns <= output_ns[0] - PERIOD_NS &&
+          gain4_ns < output_sample_ns[0] - GAIN_WINDOW_NS) begin
         output_checks++;
         check(magnitude(output_v[0] - output_v[2]) <= FINAL_TOLERANCE * magnitude(output_v[2]),
               "output within 0.1 % of final",
@@ -300,6 +428,19 @@ module logic_tb;
   task automatic sleep();
     en = 1'b0;
     new_input();
+  endtask
+
+  task automatic set_gain4(input logic level);
+    if (level !== gain4) begin
+      gain4_before = gain4;
+      gain4_ns     = $realtime;
+      gain4        = level;
+    end
+  endtask
+
+  task automatic toggle_gain4_at(input real time_ns);
+    at(time_ns);
+    set_gain4(!gain4);
   endtask
 
   task automatic await_outputs(input integer count);
@@ -369,17 +510,97 @@ module logic_tb;
     rst_n = 1'b1;
 
     // EN RISE SWEEP
-    for (offset_ns = 0.0; offset_ns < PERIOD_NS; offset_ns += SWEEP_STEP_NS)
+    // gain 2 and gain 4 in turn along the sweep, and both at each edge
+    for (offset_ns = 0.0; offset_ns < PERIOD_NS; offset_ns += SWEEP_STEP_NS) begin
+      set_gain4(!gain4);
       wake_at(offset_ns);
-    wake_at(PHI1_RISE_NS);
-    wake_at(PHI1_RISE_NS - 0.01);
-    wake_at(PHI1_RISE_NS - 0.5);
-    wake_at(PHI1_RISE_NS + 0.01);
-    wake_at(PHI1_FALL_NS);
-    wake_at(PHI2_RISE_NS);
-    wake_at(PHI2_RISE_NS - 0.01);
-    wake_at(PHI2_FALL_NS);
-    wake_at(PHI2_FALL_NS + 0.01);
+    end
+    for (int level = 0; level < 2; level++) begin
+      set_gain4(level);
+      wake_at(PHI1_RISE_NS);
+      wake_at(PHI1_RISE_NS - 0.01);
+      wake_at(PHI1_RISE_NS - 0.5);
+      wake_at(PHI1_RISE_NS + 0.01);
+      wake_at(PHI1_FALL_NS);
+      wake_at(PHI2_RISE_NS);
+      wake_at(PHI2_RISE_NS - 0.01);
+      wake_at(PHI2_FALL_NS);
+      wake_at(PHI2_FALL_NS + 0.01);
+    end
+    set_gain4(1'b0);
+
+    // GAIN4 CHANGES WHILE READY
+    // one change a period or two, swept across the period, then on and near each edge
+    next_period();
+    at(start_ns + 100.0);
+    en = 1'b1;
+    await_outputs(1);
+    for (offset_ns = 0.0; offset_ns < PERIOD_NS; offset_ns += SWEEP_STEP_NS) begin
+      next_period();
+      toggle_gain4_at(start_ns + offset_ns);
+    end
+    foreach (edge_offsets_ns[index]) begin
+      next_period();
+      toggle_gain4_at(start_ns + edge_offsets_ns[index]);
+    end
+    await_outputs(4);
+    next_period();
+    toggle_gain4_at(start_ns + 100.0);                 // pulse between phi1 edges, never sampled
+    toggle_gain4_at(start_ns + 400.0);
+    next_period();
+    toggle_gain4_at(start_ns + 400.0);                 // pulse across one phi1 edge
+    toggle_gain4_at(start_ns + 520.0);
+    next_period();
+    toggle_gain4_at(start_ns + PHI1_RISE_NS - 5.0);    // 10 ns pulse across a phi1 edge
+    toggle_gain4_at(start_ns + PHI1_RISE_NS + 5.0);
+    await_outputs(4);
+    set_gain4(1'b1);
+    await_outputs(4);
+
+    // GAIN4 CHANGES WITH EN LOW
+    next_period();
+    at(start_ns + 100.0);                              // between phi1 edges
+    sleep();
+    toggle_gain4_at(start_ns + 110.0);
+    at(start_ns + 120.0);
+    en = 1'b1;
+    await_outputs(3);
+    next_period();
+    at(start_ns + PHI1_RISE_NS - 10.0);                // across a phi1 edge, changed on the edge
+    sleep();
+    toggle_gain4_at(start_ns + PHI1_RISE_NS);
+    at(start_ns + PHI1_RISE_NS + 10.0);
+    en = 1'b1;
+    await_outputs(3);
+    next_period();
+    at(start_ns + 300.0);                              // changed as en falls
+    sleep();
+    set_gain4(!gain4);
+    #20.0;
+    en = 1'b1;
+    await_outputs(3);
+    next_period();
+    at(start_ns + 300.0);                              // changed as en rises
+    sleep();
+    #20.0;
+    en = 1'b1;
+    set_gain4(!gain4);
+    await_outputs(3);
+
+    // GAIN4 CHANGES IN PRECHARGE
+    // en rises at start + 120 ns, and the first two phi1 edges come at start + 510.5 and 1010.5 ns
+    next_period();
+    at(start_ns + 100.0);
+    sleep();
+    at(start_ns + 120.0);
+    en = 1'b1;
+    toggle_gain4_at(start_ns + 300.0);                 // before the first edge
+    toggle_gain4_at(start_ns + 700.0);                 // between the first and the second
+    toggle_gain4_at(start_ns + 2.0 * PERIOD_NS + PHI1_RISE_NS - 0.01);  // just before the second
+    await_outputs(3);
+    #100.0;
+    sleep();
+    set_gain4(1'b1);
 
     // EN LOW PULSES WHILE READY
     next_period();
@@ -421,7 +642,7 @@ module logic_tb;
     sleep();
 
     // RST_N LOW IN EACH STATE
-    // one wake-up from the release at start + 400 ns, restarted in each state in turn
+    // one wake-up from the release at start + 400 ns, restarted in each state in turn, at gain 4
     next_period();
     reset_low(start_ns + 100.0, 50.0);                 // idle
     at(start_ns + 300.0);
@@ -444,8 +665,16 @@ module logic_tb;
     next_period();
     reset_low(start_ns + 100.0, 1200.0);               // ready, over two periods
     await_outputs(3);
+    next_period();
+    at(start_ns + 100.0);                              // ready, gain4 changed under reset
+    rst_n = 1'b0;
+    toggle_gain4_at(start_ns + PHI1_RISE_NS + PERIOD_NS);
+    at(start_ns + 1200.0);
+    rst_n = 1'b1;
+    await_outputs(3);
     #100.0;
     sleep();
+    set_gain4(1'b1);
 
     // CLOCK STOPPED WITH EN HIGH
     // The clock stops at the next slot after it is held, and holds and releases keep off the
@@ -459,6 +688,13 @@ module logic_tb;
     await_outputs(3);
     next_period();
     hold_clock(start_ns + 100.0, start_ns + 2990.0);   // ready
+    await_outputs(3);
+    next_period();
+    at(start_ns + 100.0);                              // ready, gain4 changed while stopped
+    clock_held = 1'b1;
+    toggle_gain4_at(start_ns + 1000.0);
+    at(start_ns + 1990.0);
+    clock_held = 1'b0;
     await_outputs(3);
     next_period();
     at(start_ns + 100.0);
@@ -485,8 +721,13 @@ module logic_tb;
     check(release_checks > 0, "pre release was checked", "no release seen");
     check(ready_checks > 0, "ready was checked", "no ready seen");
     check(output_checks > 0, "outputs were compared", "no output compared");
+    check(window_samples > 0, "gain4 changed in g4's window", "no such sample");
+    check(gain4_outputs > 0 && gain4_outputs < gain_checks, "outputs were checked at both gains",
+          $sformatf("%0d of %0d at gain 4", gain4_outputs, gain_checks));
     $display("release checks %0d, ready checks %0d, output comparisons %0d", release_checks,
              ready_checks, output_checks);
+    $display("samples with gain4 in g4's window %0d, output gains checked %0d, %0d of them at gain 4",
+             window_samples, gain_checks, gain4_outputs);
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
     $finish;

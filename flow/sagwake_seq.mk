@@ -23,7 +23,7 @@ export CORNERS = slow fast
 export HOLD_SLACK_MARGIN = 0.1
 
 # FLOORPLAN
-# 17 cells after repair. The platform's ring needs the 17.5 um margin.
+# 26 cells after repair. The platform's ring needs the 17.5 um margin.
 export DIE_AREA = 0 0 61 61
 export CORE_AREA = 17.5 17.5 43.5 43.5
 export PLACE_DENSITY = 0.5

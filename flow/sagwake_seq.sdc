@@ -15,9 +15,10 @@ set_timing_derate -late 1.05
 # INPUTS
 # The phase generator and the control logic drive the ports with no more than a four-times buffer.
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
-# en and rst_n are asynchronous. Their budget is nominal, 20 ns after phi1 rises, and they have no hold
-# relation: their assertion clears every flop at once, and sync1 and sync2 take their release.
-set async_inputs [get_ports {en rst_n}]
+# en, rst_n and gain4 are asynchronous. Their budget is nominal, 20 ns after phi1 rises, and they have no
+# hold relation: the assertion of en and rst_n clears every flop at once, sync1 and sync2 take their release,
+# and g4 resolves a gain4 change that meets its phi1 edge long before phase 2 uses it.
+set async_inputs [get_ports {en rst_n gain4}]
 set_input_delay -clock phi1 -max 20 $async_inputs
 set_input_delay -clock phi1 -min 0 $async_inputs
 # Asynchronous inputs: no hold or removal relation to either phase
@@ -32,6 +33,14 @@ set_load 0.005 [all_outputs]
 set phase1_outputs [get_ports {pre pwr_en pwr_enb}]
 set_output_delay -clock phi1 -clock_fall -max 20 $phase1_outputs
 set_output_delay -clock phi1 -clock_fall -min 0 $phase1_outputs
-# ready rises with phi2 and must be settled when phi2 falls, where the first amplified output is taken.
-set_output_delay -clock phi2 -clock_fall -max 20 [get_ports ready]
-set_output_delay -clock phi2 -clock_fall -min 0 [get_ports ready]
+# g4 steers p2f and p2s in the phase generator, so it must be settled 20 ns before phi2 rises and must not
+# change before phi2 falls. It changes at phi1 rising, inside the 20 ns gap after phi2.
+set_output_delay -clock phi2 -max 20 [get_ports g4]
+set_output_delay -clock phi2 -clock_fall -min 0 -add_delay [get_ports g4]
+# ready and gain4_out rise with phi2 and must be settled when phi2 falls, where the output is taken. Both leave
+# the stage for the pad ring: the kit's output pad takes at most 0.047 pF on c2p, and 0.1 pF leaves about as
+# much again for the wire.
+set pad_outputs [get_ports {ready gain4_out}]
+set_load 0.1 $pad_outputs
+set_output_delay -clock phi2 -clock_fall -max 20 $pad_outputs
+set_output_delay -clock phi2 -clock_fall -min 0 $pad_outputs

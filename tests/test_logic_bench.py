@@ -5,7 +5,7 @@ import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
 from logic_bench import (LogicError, bench_figures, cell_models, check_fresh, reset_figures, summary,  # noqa: E402
-                         total_unknowns, used_cells)
+                         total, used_cells)
 
 BENCH = """release checks 3, ready checks 1, output comparisons 1
 FAIL pre held at the first phi1 edge after en at 510.501 ns: en at 100.000 ns
@@ -86,12 +86,13 @@ def test_reset_refuses(text):
         reset_figures(text)
 
 
-def test_unknowns_add_up_in_both_orders():
-    assert total_unknowns({"rtl": (3, 100), "netlist": (0, 90)}) == 3
-    assert total_unknowns({"rtl": (0, 90), "netlist": (3, 100)}) == 3
-    assert total_unknowns({"rtl": (2, 100), "netlist": (5, 100)}) == 7
+def test_counts_add_up_in_both_orders():
+    assert total({"rtl": (3, 100), "netlist": (0, 90)}, "reset") == 3
+    assert total({"rtl": (0, 90), "netlist": (3, 100)}, "reset") == 3
+    assert total({"rtl": (2, 100), "netlist": (5, 100)}, "reset") == 7
+    assert total({"rtl": (0, 50880), "netlist": (690, 50930)}, "logic_tb") == 690
     with pytest.raises(LogicError):
-        total_unknowns({})
+        total({}, "reset")
 
 
 def test_cells_of_the_netlist():
