@@ -11,7 +11,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all venv netlists seq layout rules pictures plots flow stage unit check test frozen-without-dc ota-op crossings linearity clean
+.PHONY: all venv netlists seq layout rules pictures plots flow stage unit check test frozen-without-dc ota-op crossings linearity model-speed clean
 
 all: venv netlists seq layout
 
@@ -100,7 +100,7 @@ frozen-without-dc: all
 
 # Record outside CI: each block's shortest testbench at the crossings of the ranges, failures too
 CROSSINGS := ss_hot_low,ff_cold_high,ff_hot_low,ss_cold_bcs,ff_hot_wcs,tt_bcs,tt_wcs,tt_vdda_low,tt_vddd_low
-CROSSING_BENCHES := bias_start switch_ron phase caps ota_ac boost_loop loop stage
+CROSSING_BENCHES := bias_start switch_ron phase caps ota_ac boost_loop loop stage stage4
 CROSSING_VIEW :=
 crossings: all
 	@mkdir -p $(BUILD)/crossings
@@ -114,6 +114,10 @@ crossings: all
 # model bench's points on transistors, at every corner
 linearity: all
 	signoff sim signoff/sagwake.toml linearity --corner tt,ss_cold,ff_hot -j 3 --out $(BUILD)/linearity
+
+# Record outside CI: the model's run time over 1 ms of conversions, in Icarus and in Verilator
+model-speed: venv
+	$(PYTHON) scripts/model_speed.py --out $(BUILD)/model_speed
 
 clean:
 	rm -rf $(BUILD)

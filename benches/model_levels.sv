@@ -1,4 +1,4 @@
-// Model side of the model testbench: the transistor deck's clocks, wake-up and input levels.
+// Model side of the model testbench: the transistor deck's clocks, wake-up, input levels and gain4.
 `timescale 1ns / 1ps
 
 module model_levels #(
@@ -10,6 +10,7 @@ module model_levels #(
   parameter real SLEW_A          = 0.0,
   parameter real CS_F            = 0.0,
   parameter real CF_F            = 0.0,
+  parameter real CX_F            = 0.0,
   parameter real CNODE_F         = 0.0,
   parameter real CLOAD_F         = 0.0,
   parameter real RON_OHM         = 0.0,
@@ -25,15 +26,18 @@ module model_levels #(
   logic phi2 = 1'b0;
   logic en = 1'b0;
   logic rst_n = 1'b0;
+  logic gain4 = 1'b0;
   logic ready;
+  logic gain4_out;
 
   sagwake_model #(
-    .A0_VV(A0_VV), .UNITY_HZ(UNITY_HZ), .SLEW_A(SLEW_A), .CS_F(CS_F), .CF_F(CF_F),
+    .A0_VV(A0_VV), .UNITY_HZ(UNITY_HZ), .SLEW_A(SLEW_A), .CS_F(CS_F), .CF_F(CF_F), .CX_F(CX_F),
     .CNODE_F(CNODE_F), .CLOAD_F(CLOAD_F), .RON_OHM(RON_OHM), .OFFSET_V(OFFSET_V),
     .CM_OFFSET_V(CM_OFFSET_V), .BIAS_START_NS(BIAS_START_NS), .P1D_DELAY_NS(P1D_DELAY_NS)
   ) dut (
     .inp(inp), .inn(inn), .vcm(vcm), .outp(outp), .outn(outn),
-    .phi1(phi1), .phi2(phi2), .en(en), .rst_n(rst_n), .ready(ready)
+    .phi1(phi1), .phi2(phi2), .en(en), .rst_n(rst_n), .gain4(gain4), .ready(ready),
+    .gain4_out(gain4_out)
   );
 
   // CLOCKS
@@ -52,11 +56,12 @@ module model_levels #(
     end
   end
 
-  // INPUT LEVELS
-  // levels.txt holds lines of "time_ns level_v", the same schedule as the deck's PWL
+  // INPUT LEVELS AND GAIN
+  // levels.txt holds lines of "time_ns level_v gain4", the same schedule as the deck's PWLs
   initial begin
     integer file;
     integer found;
+    integer setting;
     real    at_ns;
     real    value;
 
@@ -68,14 +73,15 @@ module model_levels #(
     if (file == 0)
       $fatal(1, "model_levels: levels.txt is missing");
     while (!$feof(file)) begin
-      found = $fscanf(file, "%f %f\n", at_ns, value);
-      if (found != 2)
+      found = $fscanf(file, "%f %f %d\n", at_ns, value, setting);
+      if (found != 3 || (setting != 0 && setting != 1))
         $fatal(1, "model_levels: levels.txt has an unreadable line");
       if (at_ns > $realtime)
         #(at_ns - $realtime);
       level = value;
       inp   = vcm + level / 2.0;
       inn   = vcm - level / 2.0;
+      gain4 = setting[0];
     end
     $fclose(file);
   end
@@ -91,11 +97,16 @@ module model_levels #(
   end
 
   // SAMPLES
+  // The model computes its outputs at phi2 falling and holds them, so they are read 1 ps later,
+  // after that edge's update.
   always @(posedge ready) $display("ready %.3f", $realtime);
 
   always @(negedge phi2)
-    if (ready)
-      $display("sample %.3f %.9f %.9f %.9f", $realtime, dut.sampled, outp - outn, (outp + outn) / 2.0);
+    if (ready) begin
+      #0.001;
+      $display("sample %.3f %.9f %.9f %.9f %0d", $realtime - 0.001, dut.sampled, outp - outn,
+               (outp + outn) / 2.0, gain4_out);
+    end
 
   initial begin
     #(STOP_NS);

@@ -17,7 +17,7 @@ module sagwake_model #(
   parameter real CM_OFFSET_V     = 0.0,     // output common mode against vcm
   parameter real BIAS_START_NS   = 0.0,     // pwr_en to bias within 1 %
   parameter real P1D_DELAY_NS    = 0.0,     // p1d falls after p1
-  parameter real STEP_NS         = 0.1      // integration step
+  parameter real REFRESH_NS      = 5.0      // output refresh while a phase settles
 ) (
   input  var real inp,
   input  var real inn,
@@ -34,6 +34,10 @@ module sagwake_model #(
 );
 
   localparam real PI = 3.14159265358979;
+
+  // The refresh stops once every settling quantity is this close to its target. The next phase
+  // edge still computes the exact value.
+  localparam real SETTLED_V = 1.0e-6;
 
   // CLOSED LOOP, gain 2 and gain 4
   localparam real CTOTAL_F   = CS_F + CF_F + CX_F;
@@ -54,10 +58,23 @@ module sagwake_model #(
 
   logic pwr_en, pwr_enb, pre, g4;
   logic p1, p1d, p2;
-  real  bias_ready_ns;
-  real  sampled;     // differential input held on Cs and Cf
-  real  difference;  // differential output
-  real  common;      // output common mode
+  logic biased = 1'b0;
+  real  bias_ready_ns = 1.0e30;
+
+  // state at last_ns
+  real  last_ns = 0.0;
+  real  sampled = 0.0;     // differential input held on the capacitors
+  real  difference = 0.0;  // differential output
+  real  common = 0.0;      // output common mode
+
+  // what drives the state from last_ns to the next event
+  real  input_v = 0.0;
+  real  vcm_v = 0.0;
+  logic sampling = 1'b0;
+  logic resetting = 1'b0;
+  logic amplifying = 1'b0;
+  logic at_gain4 = 1'b0;
+  logic settling = 1'b0;
 
   sagwake_seq seq (
     .phi1      (phi1),
@@ -76,7 +93,7 @@ module sagwake_model #(
   initial begin
     if (A0_VV <= 0.0 || UNITY_HZ <= 0.0 || SLEW_A <= 0.0 || CS_F <= 0.0 || CF_F <= 0.0 ||
         CX_F <= 0.0 || CNODE_F < CTOTAL_F || CLOAD_F <= 0.0 || RON_OHM <= 0.0 || BIAS_START_NS <= 0.0 ||
-        P1D_DELAY_NS <= 0.0)
+        P1D_DELAY_NS <= 0.0 || REFRESH_NS <= 0.0)
       $fatal(1, "sagwake_model: a circuit parameter is missing or out of range");
   end
 
@@ -97,60 +114,120 @@ module sagwake_model #(
   assign p2 = phi2 & ~pre & ~p1d;
 
   // BIAS START
-  initial bias_ready_ns = 1.0e30;
-
-  always @(posedge pwr_en) bias_ready_ns = $realtime + BIAS_START_NS;
-
-  always @(negedge pwr_en) bias_ready_ns = 1.0e30;
-
-  // CHARGE AND SETTLING
-  initial begin
-    sampled    = 0.0;
-    difference = 0.0;
-    common     = 0.0;
-    forever begin
-      #(STEP_NS);
-      step(STEP_NS);
-    end
+  // A timer for each rise of pwr_en, and only the one of the latest rise may set biased.
+  always @(posedge pwr_en) begin
+    bias_ready_ns = $realtime + BIAS_START_NS;
+    fork
+      begin
+        #(BIAS_START_NS);
+        if (pwr_en && $realtime >= bias_ready_ns - 1.0e-6)
+          biased = 1'b1;
+      end
+    join_none
   end
 
+  always @(negedge pwr_en) begin
+    biased        = 1'b0;
+    bias_ready_ns = 1.0e30;
+  end
+
+  // CLOSED-FORM SETTLING
   function automatic real approach(input real value, input real target, input real tau_ns,
                                    input real dt_ns);
-    approach = value + (target - value) * (1.0 - $exp(-dt_ns / tau_ns));
+    approach = target + (value - target) * $exp(-dt_ns / tau_ns);
   endfunction
 
-  task automatic step(input real dt_ns);
-    real change;
-    real limit;
-    real target;
-    real tau_ns;
+  // Single pole with a slew limit: a ramp at the slew rate while the error is above slew * tau,
+  // then the exponential tail, which starts with the same slope.
+  function automatic real slew_approach(input real value, input real target, input real tau_ns,
+                                        input real slew_v_ns, input real dt_ns);
+    real error;
+    real knee;
+    real ramp_ns;
+    real sign;
 
-    // bottom plates follow the input until p1d opens
-    if (p1d)
-      sampled = approach(sampled, inp - inn, SAMPLE_TAU_NS, dt_ns);
-
-    // outputs reset to vcm through their switches
-    if (p1) begin
-      difference = approach(difference, 0.0, RESET_TAU_NS, dt_ns);
-      common     = approach(common, vcm, RESET_TAU_NS, dt_ns);
+    error = target - value;
+    sign  = error < 0.0 ? -1.0 : 1.0;
+    knee  = slew_v_ns * tau_ns;
+    if (error * sign <= knee)
+      slew_approach = approach(value, target, tau_ns, dt_ns);
+    else begin
+      ramp_ns = (error * sign - knee) / slew_v_ns;
+      if (dt_ns <= ramp_ns)
+        slew_approach = value + sign * slew_v_ns * dt_ns;
+      else
+        slew_approach = target - sign * knee * $exp(-(dt_ns - ramp_ns) / tau_ns);
     end
+  endfunction
 
-    // flip-around amplify: single pole with a slew limit
-    else if (p2 && pwr_en && ($realtime >= bias_ready_ns)) begin
-      target = g4 ? GAIN4 * sampled + OUT_SHIFT4 : GAIN2 * sampled + OUT_SHIFT2;
-      tau_ns = g4 ? TAU4_NS : TAU2_NS;
-      change = approach(difference, target, tau_ns, dt_ns) - difference;
-      limit  = (g4 ? SLEW4_V_NS : SLEW2_V_NS) * dt_ns;
-      if (change > limit)
-        change = limit;
-      else if (change < -limit)
-        change = -limit;
-      difference = difference + change;
-      common     = approach(common, vcm + CM_OFFSET_V, tau_ns, dt_ns);
+  function automatic real magnitude(input real value);
+    magnitude = value < 0.0 ? -value : value;
+  endfunction
+
+  function automatic real amplified(input logic gain4_set, input real held);
+    amplified = gain4_set ? GAIN4 * held + OUT_SHIFT4 : GAIN2 * held + OUT_SHIFT2;
+  endfunction
+
+  // STATE UPDATE
+  // Brings the state from last_ns to now under the conditions held since then, then takes the
+  // conditions for the next interval and shows the outputs.
+  task automatic update();
+    real dt_ns;
+
+    dt_ns = $realtime - last_ns;
+    if (dt_ns > 0.0) begin
+      if (sampling)
+        sampled = approach(sampled, input_v, SAMPLE_TAU_NS, dt_ns);
+
+      // outputs reset to vcm through their switches
+      if (resetting) begin
+        difference = approach(difference, 0.0, RESET_TAU_NS, dt_ns);
+        common     = approach(common, vcm_v, RESET_TAU_NS, dt_ns);
+      end
+
+      // flip-around amplify
+      else if (amplifying) begin
+        if (at_gain4) begin
+          difference = slew_approach(difference, amplified(1'b1, sampled), TAU4_NS, SLEW4_V_NS, dt_ns);
+          common     = approach(common, vcm_v + CM_OFFSET_V, TAU4_NS, dt_ns);
+        end else begin
+          difference = slew_approach(difference, amplified(1'b0, sampled), TAU2_NS, SLEW2_V_NS, dt_ns);
+          common     = approach(common, vcm_v + CM_OFFSET_V, TAU2_NS, dt_ns);
+        end
+      end
     end
+    last_ns = $realtime;
+
+    input_v    = inp - inn;
+    vcm_v      = vcm;
+    sampling   = p1d;
+    resetting  = p1;
+    amplifying = p2 && pwr_en && biased;
+    at_gain4   = g4;
+
+    settling = (sampling && magnitude(input_v - sampled) > SETTLED_V) ||
+               (resetting && (magnitude(difference) > SETTLED_V || magnitude(common - vcm_v) > SETTLED_V)) ||
+               (!resetting && amplifying && (magnitude(amplified(at_gain4, sampled) - difference) > SETTLED_V ||
+                                             magnitude(vcm_v + CM_OFFSET_V - common) > SETTLED_V));
 
     outp = common + difference / 2.0;
     outn = common - difference / 2.0;
   endtask
+
+  // EVENTS
+  initial update();
+
+  always @(p1 or p1d or p2 or pwr_en or biased or g4 or inp or inn or vcm)
+    update();
+
+  // REFRESH
+  // Outputs are recomputed every REFRESH_NS only while something settles, so that waveforms
+  // show the ramp and the tail. A reader at the very time of an edge may still see the value of
+  // the last refresh, at most REFRESH_NS old.
+  always begin
+    wait (settling);
+    #(REFRESH_NS);
+    update();
+  end
 
 endmodule
