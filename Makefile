@@ -62,7 +62,7 @@ pictures: layout venv
 
 # Datasheet curves at tt, committed. The run's verdict is left to make check, and the script refuses
 # missing or partial data.
-PLOT_RUN := signoff sim signoff/sagwake.toml stage loop noise --corner tt -j 2
+PLOT_RUN := signoff sim signoff/sagwake.toml stage stage4 loop noise noise4 --corner tt -j 2
 plots: all
 	-$(PLOT_RUN) --out $(BUILD)/signoff/plots
 	$(PYTHON) scripts/datasheet_plots.py $(BUILD)/signoff/plots/spec --view extracted --run "$(PLOT_RUN)"

@@ -14,7 +14,7 @@ from measure import MeasureError, crossings, first_after, read_table, settle_tim
 VIEWS = {"schematic": "schematic", "extracted": "extracted core"}
 STAGE = ["v(outp)", "v(outn)", "v(phi2)", "v(en)", "v(ready)"]
 SWEEP = (1e3, 2e9)  # loop.sp and noise.sp
-ALTERNATING = 9.9e-6  # start of the alternating input in stage.sp
+ALTERNATING = 9.9e-6  # start of the alternating input in stage_run.inc
 TOLERANCE = 1e-3
 
 
@@ -61,9 +61,11 @@ def load(folder, corner):
         return os.path.join(folder, bench, corner, name)
 
     data = read_stage(path("stage", "stage.dat"))
+    data["gain4"] = read_stage(path("stage4", "stage.dat"))
     data["dm"] = read_sweep(path("loop", "loop_dm.dat"), ["dm_db", "dm_phase"])
     data["cm"] = read_sweep(path("loop", "loop_cm.dat"), ["cm_db", "cm_phase"])
     data["noise"] = read_sweep(path("noise", "noise.dat"), ["onoise_spectrum"])
+    data["noise4"] = read_sweep(path("noise4", "noise.dat"), ["onoise_spectrum"])
     return data
 
 
@@ -103,21 +105,25 @@ def draw(data, caption, out):
 
     # SETTLING
     fig, (output, error) = figure(2, "Settling of one amplify phase, 0.1 % band", caption)
-    window = (time >= data["start"]) & (time <= data["end"])
-    nano = (time[window] - data["start"]) * 1e9
-    band = TOLERANCE * abs(data["final"]) * 1e3
-    deviation = (data["differential"][window] - data["final"]) * 1e3
-    output.plot(nano, data["differential"][window], linewidth=0.8)
-    output.set_ylabel("outp - outn (V)", fontsize=7)
-    error.plot(nano, deviation, linewidth=0.8)
+    for setting, label in ((data, "gain 2"), (data["gain4"], "gain 4")):
+        time = setting["time"]
+        window = (time >= setting["start"]) & (time <= setting["end"])
+        nano = (time[window] - setting["start"]) * 1e9
+        band = TOLERANCE * abs(setting["final"]) * 1e3
+        deviation = (setting["differential"][window] - setting["final"]) * 1e3
+        line, = output.plot(nano, setting["differential"][window], linewidth=0.8, label=label)
+        error.plot(nano, deviation, linewidth=0.8, color=line.get_color())
+        for axis in (output, error):
+            axis.axvline(setting["settle"] * 1e9, color=line.get_color(), linestyle=":", linewidth=0.8)
     for level in (-band, band):
         error.axhline(level, color="tab:red", linestyle="--", linewidth=0.7)
     error.set_ylim(-5 * band, 5 * band)
+    output.set_ylabel("outp - outn (V)", fontsize=7)
+    output.legend(fontsize=6, loc="lower right")
     error.set_ylabel("from final (mV)", fontsize=7)
     error.set_xlabel("time from the phi2 edge (ns)", fontsize=7)
-    for axis in (output, error):
-        axis.axvline(data["settle"] * 1e9, color="0.4", linestyle=":", linewidth=0.8)
     save(fig, out, "datasheet_settling.png")
+    time = data["time"]
 
     # LOOP GAIN
     fig, (magnitude, phase) = figure(2, "Loop gain, amplify phase", caption)
@@ -136,11 +142,13 @@ def draw(data, caption, out):
 
     # NOISE
     fig, (density,) = figure(1, "Differential output noise, amplify phase", caption)
-    table = data["noise"]
-    density.loglog(table["frequency"], table["onoise_spectrum"] * 1e9, linewidth=0.8)
+    for name, label in (("noise", "gain 2"), ("noise4", "gain 4")):
+        table = data[name]
+        density.loglog(table["frequency"], table["onoise_spectrum"] * 1e9, linewidth=0.8, label=label)
     density.set_ylabel("noise (nV/sqrt(Hz))", fontsize=7)
     density.set_xlabel("frequency (Hz)", fontsize=7)
     density.set_xlim(*SWEEP)
+    density.legend(fontsize=6)
     save(fig, out, "datasheet_noise.png")
 
 

@@ -9,12 +9,17 @@ C {iopin.sym} -400 -160 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -120 0 0 {name=p3 lab=phi1}
 C {ipin.sym} -400 -80 0 0 {name=p4 lab=phi2}
 C {ipin.sym} -400 -40 0 0 {name=p5 lab=pre}
-C {opin.sym} -400 0 0 0 {name=p6 lab=p1}
-C {opin.sym} -400 40 0 0 {name=p7 lab=p1b}
-C {opin.sym} -400 80 0 0 {name=p8 lab=p1d}
-C {opin.sym} -400 120 0 0 {name=p9 lab=p1db}
-C {opin.sym} -400 160 0 0 {name=p10 lab=p2}
-C {opin.sym} -400 200 0 0 {name=p11 lab=p2b}
+C {ipin.sym} -400 0 0 0 {name=p6 lab=g4}
+C {opin.sym} -400 40 0 0 {name=p7 lab=p1}
+C {opin.sym} -400 80 0 0 {name=p8 lab=p1b}
+C {opin.sym} -400 120 0 0 {name=p9 lab=p1d}
+C {opin.sym} -400 160 0 0 {name=p10 lab=p1db}
+C {opin.sym} -400 200 0 0 {name=p11 lab=p2}
+C {opin.sym} -400 240 0 0 {name=p12 lab=p2b}
+C {opin.sym} -400 280 0 0 {name=p13 lab=p2f}
+C {opin.sym} -400 320 0 0 {name=p14 lab=p2fb}
+C {opin.sym} -400 360 0 0 {name=p15 lab=p2s}
+C {opin.sym} -400 400 0 0 {name=p16 lab=p2sb}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=p1_off}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=phi1}
@@ -147,7 +152,7 @@ C {lab_pin.sym} 1580 200 0 0 {name=l86 lab=p1_set}
 C {lab_pin.sym} 1620 170 0 1 {name=l87 lab=vddd}
 C {lab_pin.sym} 1620 200 0 1 {name=l88 lab=vddd}
 T {small internal load} 1580 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=R1 w=0.5e-6 l=48.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=R1 w=0.5e-6 l=47.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 370 0 0 {name=l89 lab=p1_drop}
 C {lab_pin.sym} 0 430 0 0 {name=l90 lab=p1_ramp}
 T {length centres p1d hold} -20 450 0 0 0.2 0.2 {}
@@ -244,25 +249,25 @@ C {lab_pin.sym} 820 570 0 1 {name=l149 lab=p1db}
 C {lab_pin.sym} 780 600 0 0 {name=l150 lab=p1d_set_b_inverted}
 C {lab_pin.sym} 820 630 0 1 {name=l151 lab=vss}
 C {lab_pin.sym} 820 600 0 1 {name=l152 lab=vss}
-T {150 fF under 1 ns, ss_cold} 780 650 0 0 0.2 0.2 {}
+T {225 fF under 1 ns, ss_cold} 780 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 600 0 0 {name=MP38 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 630 0 1 {name=l153 lab=p1db}
 C {lab_pin.sym} 940 600 0 0 {name=l154 lab=p1d_set_b_inverted}
 C {lab_pin.sym} 980 570 0 1 {name=l155 lab=vddd}
 C {lab_pin.sym} 980 600 0 1 {name=l156 lab=vddd}
-T {150 fF under 1 ns, ss_cold} 940 650 0 0 0.2 0.2 {}
+T {225 fF under 1 ns, ss_cold} 940 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1120 600 0 0 {name=MN39 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1140 570 0 1 {name=l157 lab=p1d}
 C {lab_pin.sym} 1100 600 0 0 {name=l158 lab=p1d_set_b_passed}
 C {lab_pin.sym} 1140 630 0 1 {name=l159 lab=vss}
 C {lab_pin.sym} 1140 600 0 1 {name=l160 lab=vss}
-T {150 fF under 1 ns, ss_cold} 1100 650 0 0 0.2 0.2 {}
+T {225 fF under 1 ns, ss_cold} 1100 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1280 600 0 0 {name=MP40 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 630 0 1 {name=l161 lab=p1d}
 C {lab_pin.sym} 1260 600 0 0 {name=l162 lab=p1d_set_b_passed}
 C {lab_pin.sym} 1300 570 0 1 {name=l163 lab=vddd}
 C {lab_pin.sym} 1300 600 0 1 {name=l164 lab=vddd}
-T {150 fF under 1 ns, ss_cold} 1260 650 0 0 0.2 0.2 {}
+T {225 fF under 1 ns, ss_cold} 1260 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1440 600 0 0 {name=MN41 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 570 0 1 {name=l165 lab=phi2_b}
 C {lab_pin.sym} 1420 600 0 0 {name=l166 lab=phi2}
@@ -408,3 +413,224 @@ C {capa.sym} 500 1300 0 0 {name=C15 m=1 value=10f footprint=1206 device="ceramic
 C {lab_pin.sym} 500 1270 0 0 {name=l255 lab=p2b}
 C {lab_pin.sym} 500 1330 0 0 {name=l256 lab=vss}
 T {wire estimate} 480 1350 0 0 0.2 0.2 {}
+C {capa.sym} 600 1300 0 0 {name=C16 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 600 1270 0 0 {name=l257 lab=p2f}
+C {lab_pin.sym} 600 1330 0 0 {name=l258 lab=vss}
+T {wire estimate} 580 1350 0 0 0.2 0.2 {}
+C {capa.sym} 700 1300 0 0 {name=C17 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 700 1270 0 0 {name=l259 lab=p2fb}
+C {lab_pin.sym} 700 1330 0 0 {name=l260 lab=vss}
+T {wire estimate} 680 1350 0 0 0.2 0.2 {}
+C {capa.sym} 800 1300 0 0 {name=C18 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 800 1270 0 0 {name=l261 lab=p2s}
+C {lab_pin.sym} 800 1330 0 0 {name=l262 lab=vss}
+T {wire estimate} 780 1350 0 0 0.2 0.2 {}
+C {capa.sym} 900 1300 0 0 {name=C19 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 900 1270 0 0 {name=l263 lab=p2sb}
+C {lab_pin.sym} 900 1330 0 0 {name=l264 lab=vss}
+T {wire estimate} 880 1350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=MN61 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1570 0 1 {name=l265 lab=g4_b}
+C {lab_pin.sym} -20 1600 0 0 {name=l266 lab=g4}
+C {lab_pin.sym} 20 1630 0 1 {name=l267 lab=vss}
+C {lab_pin.sym} 20 1600 0 1 {name=l268 lab=vss}
+T {small internal load} -20 1650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 1600 0 0 {name=MP62 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 180 1630 0 1 {name=l269 lab=g4_b}
+C {lab_pin.sym} 140 1600 0 0 {name=l270 lab=g4}
+C {lab_pin.sym} 180 1570 0 1 {name=l271 lab=vddd}
+C {lab_pin.sym} 180 1600 0 1 {name=l272 lab=vddd}
+T {small internal load} 140 1650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 1600 0 0 {name=MN63 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 1570 0 1 {name=l273 lab=p2f_set_b}
+C {lab_pin.sym} 300 1600 0 0 {name=l274 lab=p2_set}
+C {lab_pin.sym} 340 1630 0 1 {name=l275 lab=p2f_set_b_stack1}
+C {lab_pin.sym} 340 1600 0 1 {name=l276 lab=vss}
+T {two in series} 300 1650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 1600 0 0 {name=MN64 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 1570 0 1 {name=l277 lab=p2f_set_b_stack1}
+C {lab_pin.sym} 460 1600 0 0 {name=l278 lab=g4_b}
+C {lab_pin.sym} 500 1630 0 1 {name=l279 lab=vss}
+C {lab_pin.sym} 500 1600 0 1 {name=l280 lab=vss}
+T {two in series} 460 1650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 1600 0 0 {name=MP65 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 660 1630 0 1 {name=l281 lab=p2f_set_b}
+C {lab_pin.sym} 620 1600 0 0 {name=l282 lab=p2_set}
+C {lab_pin.sym} 660 1570 0 1 {name=l283 lab=vddd}
+C {lab_pin.sym} 660 1600 0 1 {name=l284 lab=vddd}
+T {follows p2 falling} 620 1650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1600 0 0 {name=MP66 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 1630 0 1 {name=l285 lab=p2f_set_b}
+C {lab_pin.sym} 780 1600 0 0 {name=l286 lab=g4_b}
+C {lab_pin.sym} 820 1570 0 1 {name=l287 lab=vddd}
+C {lab_pin.sym} 820 1600 0 1 {name=l288 lab=vddd}
+T {static input} 780 1650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 1600 0 0 {name=MN67 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 1570 0 1 {name=l289 lab=p2s_set_b}
+C {lab_pin.sym} 940 1600 0 0 {name=l290 lab=p2_set}
+C {lab_pin.sym} 980 1630 0 1 {name=l291 lab=p2s_set_b_stack1}
+C {lab_pin.sym} 980 1600 0 1 {name=l292 lab=vss}
+T {two in series} 940 1650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 1600 0 0 {name=MN68 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1140 1570 0 1 {name=l293 lab=p2s_set_b_stack1}
+C {lab_pin.sym} 1100 1600 0 0 {name=l294 lab=g4}
+C {lab_pin.sym} 1140 1630 0 1 {name=l295 lab=vss}
+C {lab_pin.sym} 1140 1600 0 1 {name=l296 lab=vss}
+T {two in series} 1100 1650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 1600 0 0 {name=MP69 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1300 1630 0 1 {name=l297 lab=p2s_set_b}
+C {lab_pin.sym} 1260 1600 0 0 {name=l298 lab=p2_set}
+C {lab_pin.sym} 1300 1570 0 1 {name=l299 lab=vddd}
+C {lab_pin.sym} 1300 1600 0 1 {name=l300 lab=vddd}
+T {follows p2 falling} 1260 1650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 1600 0 0 {name=MP70 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1460 1630 0 1 {name=l301 lab=p2s_set_b}
+C {lab_pin.sym} 1420 1600 0 0 {name=l302 lab=g4}
+C {lab_pin.sym} 1460 1570 0 1 {name=l303 lab=vddd}
+C {lab_pin.sym} 1460 1600 0 1 {name=l304 lab=vddd}
+T {static input} 1420 1650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1600 0 0 {name=MN71 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 1570 0 1 {name=l305 lab=p2f_set_b_inverted}
+C {lab_pin.sym} 1580 1600 0 0 {name=l306 lab=p2f_set_b}
+C {lab_pin.sym} 1620 1630 0 1 {name=l307 lab=vss}
+C {lab_pin.sym} 1620 1600 0 1 {name=l308 lab=vss}
+T {delay as the pass gate} 1580 1650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1800 0 0 {name=MP72 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1830 0 1 {name=l309 lab=p2f_set_b_inverted}
+C {lab_pin.sym} -20 1800 0 0 {name=l310 lab=p2f_set_b}
+C {lab_pin.sym} 20 1770 0 1 {name=l311 lab=vddd}
+C {lab_pin.sym} 20 1800 0 1 {name=l312 lab=vddd}
+T {delay as the pass gate} -20 1850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 1800 0 0 {name=MN73 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 180 1770 0 1 {name=l313 lab=p2f_set_b_passed}
+C {lab_pin.sym} 140 1800 0 0 {name=l314 lab=vddd}
+C {lab_pin.sym} 180 1830 0 1 {name=l315 lab=p2f_set_b}
+C {lab_pin.sym} 180 1800 0 1 {name=l316 lab=vss}
+T {delay as the inverter} 140 1850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 1800 0 0 {name=MP74 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 340 1830 0 1 {name=l317 lab=p2f_set_b_passed}
+C {lab_pin.sym} 300 1800 0 0 {name=l318 lab=vss}
+C {lab_pin.sym} 340 1770 0 1 {name=l319 lab=p2f_set_b}
+C {lab_pin.sym} 340 1800 0 1 {name=l320 lab=vddd}
+T {delay as the inverter} 300 1850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 1800 0 0 {name=MN75 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 1770 0 1 {name=l321 lab=p2f_set_b_passed}
+C {lab_pin.sym} 460 1800 0 0 {name=l322 lab=p2f_set_b_inverted}
+C {lab_pin.sym} 500 1830 0 1 {name=l323 lab=vss}
+C {lab_pin.sym} 500 1800 0 1 {name=l324 lab=vss}
+T {weak, aligns the edges} 460 1850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 1800 0 0 {name=MP76 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 660 1830 0 1 {name=l325 lab=p2f_set_b_passed}
+C {lab_pin.sym} 620 1800 0 0 {name=l326 lab=p2f_set_b_inverted}
+C {lab_pin.sym} 660 1770 0 1 {name=l327 lab=vddd}
+C {lab_pin.sym} 660 1800 0 1 {name=l328 lab=vddd}
+T {weak, aligns the edges} 620 1850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1800 0 0 {name=MN77 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 1770 0 1 {name=l329 lab=p2f_set_b_inverted}
+C {lab_pin.sym} 780 1800 0 0 {name=l330 lab=p2f_set_b_passed}
+C {lab_pin.sym} 820 1830 0 1 {name=l331 lab=vss}
+C {lab_pin.sym} 820 1800 0 1 {name=l332 lab=vss}
+T {weak, aligns the edges} 780 1850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 1800 0 0 {name=MP78 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 1830 0 1 {name=l333 lab=p2f_set_b_inverted}
+C {lab_pin.sym} 940 1800 0 0 {name=l334 lab=p2f_set_b_passed}
+C {lab_pin.sym} 980 1770 0 1 {name=l335 lab=vddd}
+C {lab_pin.sym} 980 1800 0 1 {name=l336 lab=vddd}
+T {weak, aligns the edges} 940 1850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 1800 0 0 {name=MN79 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1140 1770 0 1 {name=l337 lab=p2fb}
+C {lab_pin.sym} 1100 1800 0 0 {name=l338 lab=p2f_set_b_inverted}
+C {lab_pin.sym} 1140 1830 0 1 {name=l339 lab=vss}
+C {lab_pin.sym} 1140 1800 0 1 {name=l340 lab=vss}
+T {75 fF under 1 ns, ss_cold} 1100 1850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 1800 0 0 {name=MP80 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1300 1830 0 1 {name=l341 lab=p2fb}
+C {lab_pin.sym} 1260 1800 0 0 {name=l342 lab=p2f_set_b_inverted}
+C {lab_pin.sym} 1300 1770 0 1 {name=l343 lab=vddd}
+C {lab_pin.sym} 1300 1800 0 1 {name=l344 lab=vddd}
+T {75 fF under 1 ns, ss_cold} 1260 1850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 1800 0 0 {name=MN81 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1460 1770 0 1 {name=l345 lab=p2f}
+C {lab_pin.sym} 1420 1800 0 0 {name=l346 lab=p2f_set_b_passed}
+C {lab_pin.sym} 1460 1830 0 1 {name=l347 lab=vss}
+C {lab_pin.sym} 1460 1800 0 1 {name=l348 lab=vss}
+T {75 fF under 1 ns, ss_cold} 1420 1850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1800 0 0 {name=MP82 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 1830 0 1 {name=l349 lab=p2f}
+C {lab_pin.sym} 1580 1800 0 0 {name=l350 lab=p2f_set_b_passed}
+C {lab_pin.sym} 1620 1770 0 1 {name=l351 lab=vddd}
+C {lab_pin.sym} 1620 1800 0 1 {name=l352 lab=vddd}
+T {75 fF under 1 ns, ss_cold} 1580 1850 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2000 0 0 {name=MN83 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1970 0 1 {name=l353 lab=p2s_set_b_inverted}
+C {lab_pin.sym} -20 2000 0 0 {name=l354 lab=p2s_set_b}
+C {lab_pin.sym} 20 2030 0 1 {name=l355 lab=vss}
+C {lab_pin.sym} 20 2000 0 1 {name=l356 lab=vss}
+T {delay as the pass gate} -20 2050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 2000 0 0 {name=MP84 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 180 2030 0 1 {name=l357 lab=p2s_set_b_inverted}
+C {lab_pin.sym} 140 2000 0 0 {name=l358 lab=p2s_set_b}
+C {lab_pin.sym} 180 1970 0 1 {name=l359 lab=vddd}
+C {lab_pin.sym} 180 2000 0 1 {name=l360 lab=vddd}
+T {delay as the pass gate} 140 2050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 2000 0 0 {name=MN85 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 1970 0 1 {name=l361 lab=p2s_set_b_passed}
+C {lab_pin.sym} 300 2000 0 0 {name=l362 lab=vddd}
+C {lab_pin.sym} 340 2030 0 1 {name=l363 lab=p2s_set_b}
+C {lab_pin.sym} 340 2000 0 1 {name=l364 lab=vss}
+T {delay as the inverter} 300 2050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 2000 0 0 {name=MP86 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 500 2030 0 1 {name=l365 lab=p2s_set_b_passed}
+C {lab_pin.sym} 460 2000 0 0 {name=l366 lab=vss}
+C {lab_pin.sym} 500 1970 0 1 {name=l367 lab=p2s_set_b}
+C {lab_pin.sym} 500 2000 0 1 {name=l368 lab=vddd}
+T {delay as the inverter} 460 2050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 2000 0 0 {name=MN87 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 1970 0 1 {name=l369 lab=p2s_set_b_passed}
+C {lab_pin.sym} 620 2000 0 0 {name=l370 lab=p2s_set_b_inverted}
+C {lab_pin.sym} 660 2030 0 1 {name=l371 lab=vss}
+C {lab_pin.sym} 660 2000 0 1 {name=l372 lab=vss}
+T {weak, aligns the edges} 620 2050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 2000 0 0 {name=MP88 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 2030 0 1 {name=l373 lab=p2s_set_b_passed}
+C {lab_pin.sym} 780 2000 0 0 {name=l374 lab=p2s_set_b_inverted}
+C {lab_pin.sym} 820 1970 0 1 {name=l375 lab=vddd}
+C {lab_pin.sym} 820 2000 0 1 {name=l376 lab=vddd}
+T {weak, aligns the edges} 780 2050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 2000 0 0 {name=MN89 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 1970 0 1 {name=l377 lab=p2s_set_b_inverted}
+C {lab_pin.sym} 940 2000 0 0 {name=l378 lab=p2s_set_b_passed}
+C {lab_pin.sym} 980 2030 0 1 {name=l379 lab=vss}
+C {lab_pin.sym} 980 2000 0 1 {name=l380 lab=vss}
+T {weak, aligns the edges} 940 2050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1120 2000 0 0 {name=MP90 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1140 2030 0 1 {name=l381 lab=p2s_set_b_inverted}
+C {lab_pin.sym} 1100 2000 0 0 {name=l382 lab=p2s_set_b_passed}
+C {lab_pin.sym} 1140 1970 0 1 {name=l383 lab=vddd}
+C {lab_pin.sym} 1140 2000 0 1 {name=l384 lab=vddd}
+T {weak, aligns the edges} 1100 2050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 2000 0 0 {name=MN91 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1300 1970 0 1 {name=l385 lab=p2sb}
+C {lab_pin.sym} 1260 2000 0 0 {name=l386 lab=p2s_set_b_inverted}
+C {lab_pin.sym} 1300 2030 0 1 {name=l387 lab=vss}
+C {lab_pin.sym} 1300 2000 0 1 {name=l388 lab=vss}
+T {75 fF under 1 ns, ss_cold} 1260 2050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 2000 0 0 {name=MP92 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1460 2030 0 1 {name=l389 lab=p2sb}
+C {lab_pin.sym} 1420 2000 0 0 {name=l390 lab=p2s_set_b_inverted}
+C {lab_pin.sym} 1460 1970 0 1 {name=l391 lab=vddd}
+C {lab_pin.sym} 1460 2000 0 1 {name=l392 lab=vddd}
+T {75 fF under 1 ns, ss_cold} 1420 2050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2000 0 0 {name=MN93 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 1970 0 1 {name=l393 lab=p2s}
+C {lab_pin.sym} 1580 2000 0 0 {name=l394 lab=p2s_set_b_passed}
+C {lab_pin.sym} 1620 2030 0 1 {name=l395 lab=vss}
+C {lab_pin.sym} 1620 2000 0 1 {name=l396 lab=vss}
+T {75 fF under 1 ns, ss_cold} 1580 2050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2200 0 0 {name=MP94 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2230 0 1 {name=l397 lab=p2s}
+C {lab_pin.sym} -20 2200 0 0 {name=l398 lab=p2s_set_b_passed}
+C {lab_pin.sym} 20 2170 0 1 {name=l399 lab=vddd}
+C {lab_pin.sym} 20 2200 0 1 {name=l400 lab=vddd}
+T {75 fF under 1 ns, ss_cold} -20 2250 0 0 0.2 0.2 {}
+T {p2f and p2s fall one gate after p2, and p1 rises three gates after p2, so they stay clear of p1 when pre moves} 320 2200 0 0 0.2 0.2 {}
