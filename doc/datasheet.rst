@@ -4,9 +4,9 @@ sagwake datasheet
 Design
 ------
 
-sagwake is a duty-cycled, fully differential switched-capacitor amplifier with a gain of 2, for the current-sense channel of a power-management chip on IHP SG13G2. It runs from 1.08 to 1.32 V over -20 to 85 C on sg13_lv devices, drives 1 pF per side, and gives a valid output within 2 us of enable. Between conversions it is powered down.
+sagwake is a duty-cycled, fully differential switched-capacitor amplifier with a gain of 2 or 4, for the current-sense channel of a power-management chip on IHP SG13G2. It runs from 1.08 to 1.32 V over -20 to 85 C on sg13_lv devices, drives 1 pF per side, and gives a valid output within 2 us of enable. Between conversions it is powered down.
 
-The stage is a flip-around amplifier with Cs = Cf (four 100 fF cap_cmim units each, bottom-plate sampling) around a folded-cascode OTA with a PMOS input pair and regulated NMOS cascodes. In phase 1 the OTA inputs are pulled to vss, the outputs are reset to vcm, and Cs and Cf both sample the input. In phase 2 Cf is flipped around the OTA and Cs returns to vcm, so the differential output is (Cs + Cf)/Cf times the sampled input. A Senderowicz switched-capacitor CMFB sets the output common mode through every NMOS sink of the OTA. A beta-multiplier bias on rppd with a start-up branch, transmission-gate switches, static phase drivers and a SystemVerilog wake-up sequencer complete the stage. The OTA and the CMFB form the drawn core.
+The stage is a flip-around amplifier built from eight 100 fF cap_cmim units a side (bottom-plate sampling), split into Cs (four units), Cf (two) and Cx (two), around a folded-cascode OTA with a PMOS input pair and regulated NMOS cascodes. In phase 1 the OTA inputs are pulled to vss, the outputs are reset to vcm, and every unit samples the input. In phase 2 Cf is flipped around the OTA and Cs returns to vcm. Cx goes around the OTA with Cf at gain 2 and to vcm with Cs at gain 4, so the differential output is 8/4 or 8/2 times the sampled input. A Senderowicz switched-capacitor CMFB sets the output common mode through every NMOS sink of the OTA. A beta-multiplier bias on rppd with a start-up branch, transmission-gate switches, static phase drivers and a SystemVerilog wake-up sequencer complete the stage. The OTA and the CMFB form the drawn core.
 
 Changes from the published CMFB
 -------------------------------
@@ -56,6 +56,12 @@ Ports
    * - ready
      - output
      - High from the first valid amplify phase on
+   * - gain4
+     - input
+     - Gain select on vddd, low for 2 and high for 4, asynchronous to the clock
+   * - gain4_out
+     - output
+     - High when the output taken at this phase's phi2 falling edge is at gain 4
 
 Wake-up timing
 --------------
@@ -79,6 +85,26 @@ en powers the bias and the OTA through pwr_en and raises pre, which precharges t
      - First valid output at phi2 falling
 
 The worst case, en just after a phi1 rising edge, gives ready 1220 to 1221 ns after en across the corners (stage testbench, extracted core, CI). The other rows of the table are the sequencer's design timing at 2 MHz.
+
+Gain setting
+------------
+
+gain4 is registered into g4 at every rising edge of phi1, at the start of the sample phase, and the phase drivers use g4 only in the amplify phase that follows, 250 ns later. A change of gain4 therefore applies to the sample that starts at the next phi1 rising edge. Every capacitor is reset in phase 1, so that sample is already valid at the new gain. ready stays high and no output is lost. gain4_out is registered from g4 at phi2 rising and gives the gain of the output taken at that phi2 falling edge, as ready tells that it is valid. A change inside the setup and hold window of the g4 flop may be taken at that phi1 edge or at the next one, and gain4_out reports which. en low or rst_n low clears both flops. A wake-up with gain4 high loads g4 at the first phi1 edge after en, before pre falls, so the first output after a wake-up is at the gain held at that edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - gain4 changes
+     - First output at the new gain
+     - gain4_out
+   * - after a phi1 rising edge, before the next
+     - the output of the sample starting at the next phi1 rising edge
+     - changes at the phi2 rising edge of that sample
+   * - inside the g4 flop's window at a phi1 rising edge
+     - that sample or the next one
+     - changes with the output at the new gain
+
+The full scale at gain 4 is 0.125 V differential at the input, for the same 0.5 V differential at the output. Each side keeps all eight units on the input in phase 1, so the sampled charge, the kT/C noise at the input and the load on the driver are the same at both settings. The bias does not switch with the setting, so a gain change moves neither the common mode nor the bias. The feedback factor halves at gain 4, which doubles the linear settling time and the gain error from the OTA's finite gain.
 
 Electrical characteristics
 --------------------------

@@ -7,7 +7,7 @@ testbench or a recorded run. Later cases, found on a second reading of the plan,
 the end. No limit of the specification was eased for any of them. R1 to R8 are the findings of the
 first review, S1 and S2 the cases of the second reading, P1 to P5 the cases found on review of the
 first landing, and B1 onwards those of the review of the regulated-cascode OTA, which worked
-concrete cases through the specification and the circuit as built. G2, G4 and G6 are cases of
+concrete cases through the specification and the circuit as built. G1 to G6 are cases of
 the review of the work past the specification (margins at the slow corner, the second gain
 setting, the remaining leaf cells), and L1 and L2 those of the review of the last landing.
 
@@ -211,6 +211,24 @@ setting, the remaining leaf cells), and L1 and L2 those of the review of the las
        whose outputs are taken at that instant, and in wake_first_error, which compares the
        first output with one two amplify phases later.
      - gain and wake_first_error at every corner.
+   * - G1
+     - A tail and sink segment switched in at gain 4 to speed its settling moves vcmfb against
+       vbn, so the first output after a gain-4 wake-up or a gain change is 70 to 130 mV off in
+       common mode, and a segment kept on vcmfb takes bias_start at ss_cold past 400 ns.
+     - high
+     - The bias does not switch with the setting, and no segment was added. With the array
+       split and the Cx switches in, gain 4 settles in 117.2, 147.7 and 106.5 ns at tt,
+       ss_cold and ff_hot (``signoff run signoff/sagwake.toml``, extracted core), within the
+       row but short of the review's aim of about 125 ns at ss_cold. Three attempts at more
+       OTA current, made by scaling the bias's three rppd resistors (stage4 at ss_cold and at
+       the crossing ff_hot_low, schematics with the extracted core): 8 % more current gave
+       140.5 ns, 15 % more (271 uA at tt) gave 134.7 ns but took the gain-4 gain at ff_hot_low
+       from 3.9598 to 3.9536, and 6 % less met that gain (3.9621) at 153.8 ns. The current
+       that helps the slow corner costs the fast, low-supply one (case M2), so the bias was
+       left as it was (the crossings note).
+     - settling_gain4, wake_first_error_gain4 and wake_first_cm_error_gain4 at every corner,
+       bias_start at every corner, supply_current_gain4 at tt. The first outputs after each
+       wake-up at gain 4 are within 0.00018 % and 0.57 mV in common mode.
    * - G2
      - Raising the folding node to give every device 50 mV above its vdsat at vcm would push
        the output stack into triode at the 1.08 V, 85 C crossing, where every loop-gain error
@@ -221,6 +239,20 @@ setting, the remaining leaf cells), and L1 and L2 those of the review of the las
        the extracted OTA.
      - ``make ota-op`` (the OTA note), ota_gain and gain at every corner, and the stage at the
        crossings ss_hot_low and ff_hot_low (``make crossings``, the crossings note).
+   * - G3
+     - gain4 changing inside the g4 flop's setup and hold window at a phi1 edge resolves
+       either way, so an output 480 ns later can be at gain 2 or 4 with ready high and nothing
+       to tell the consumer which.
+     - medium
+     - g4 is registered again on phi2 rising into gain4_out, which gives the gain of the
+       output taken at that phi2's falling edge.
+     - The mode testbench changes gain4 in the middle of phase 1, in the middle of phase 2 and
+       90 ps before two phi1 edges, and every output is checked against gain4_out and against
+       the setting held at its phi1 edge (rows mode_wrong_gain, mode_ready_low,
+       mode_output_error and mode_cm_error, met at every corner in ``signoff run
+       signoff/sagwake.toml``). The logic testbench checks g4 and gain4_out at every edge
+       against its own reference, with changes on, near and across the phi1 edges, and the
+       planted fault that clocks g4 on phi2 fails it.
    * - G4
      - Bias start fits t0 + K/N in the vbn branch's units N, so a shorter start by widening
        that branch would cost 60 to 175 uA.
@@ -233,6 +265,19 @@ setting, the remaining leaf cells), and L1 and L2 those of the review of the las
        (the bias note).
      - bias_start and bias_ramp at every corner, supply_current at tt, the spread rows of
        wake_spread.
+   * - G5
+     - In the first array map every p-side unit lay on the outer ring and the n side in the
+       centre, so no mirror maps one side onto the other and a radial gradient shifts the two
+       half gains at gain 4 differently.
+     - low
+     - A map in which every capacitor of both settings is point-symmetric about the centre at
+       the same mean squared distance from it (2.5 pitch squared), and the n side is the mirror
+       image of the p side (the capacitor array note).
+     - The caps testbench gives ideal gains of 2.000 and 4.000 on both sides at every corner
+       from the schematic, where the kit's model has no mismatch or plate parasitics. The
+       ratios from the drawn array's extraction wait for the array's layout, which is not yet
+       drawn. The gain spread at gain 4 from 30 mismatch samples (testbench wake_spread4, by
+       hand) is given in the common-mode spread note.
    * - G6
      - Each sink carried 65 uA against the tail's 80 uA, so a full-scale step cut off one NMOS
        cascode, drove its boost amplifier to the rail, and left an overshoot of 10 % of the

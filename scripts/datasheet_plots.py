@@ -14,7 +14,7 @@ from measure import MeasureError, crossings, first_after, read_table, settle_tim
 VIEWS = {"schematic": "schematic", "extracted": "extracted core"}
 STAGE = ["v(outp)", "v(outn)", "v(phi2)", "v(en)", "v(ready)"]
 SWEEP = (1e3, 2e9)  # loop.sp and noise.sp
-ALTERNATING = 9.9e-6  # start of the alternating input in stage_run.inc
+ALTERNATING = {"stage": 9.9e-6, "stage4": 6.2e-6}  # start of each deck's alternating input
 TOLERANCE = 1e-3
 
 
@@ -27,7 +27,7 @@ def read_sweep(path, columns):
     return table
 
 
-def read_stage(path):
+def read_stage(path, alternating):
     stage = read_table(path, STAGE)
     time = stage["time"]
     half = np.max(stage["v(phi2)"]) / 2
@@ -41,7 +41,7 @@ def read_stage(path):
         first = first_after(phi2_fall, ready)
 
         # one amplify phase of the alternating input
-        start = first_after(phi2_rise, ALTERNATING)
+        start = first_after(phi2_rise, alternating)
         end = first_after(phi2_fall, start)
         differential = stage["v(outp)"] - stage["v(outn)"]
         final = value_at(time, differential, end)
@@ -60,8 +60,8 @@ def load(folder, corner):
     def path(bench, name):
         return os.path.join(folder, bench, corner, name)
 
-    data = read_stage(path("stage", "stage.dat"))
-    data["gain4"] = read_stage(path("stage4", "stage.dat"))
+    data = read_stage(path("stage", "stage.dat"), ALTERNATING["stage"])
+    data["gain4"] = read_stage(path("stage4", "stage.dat"), ALTERNATING["stage4"])
     data["dm"] = read_sweep(path("loop", "loop_dm.dat"), ["dm_db", "dm_phase"])
     data["cm"] = read_sweep(path("loop", "loop_cm.dat"), ["cm_db", "cm_phase"])
     data["noise"] = read_sweep(path("noise", "noise.dat"), ["onoise_spectrum"])

@@ -1,15 +1,16 @@
 # sagwake
 
-sagwake is a duty-cycled, fully differential switched-capacitor amplifier with a gain of 2, for the current-sense channel of a power-management chip on IHP SG13G2. It is powered down between conversions and gives a valid output within 2 us of enable. A folded-cascode OTA with a PMOS input pair and regulated NMOS cascodes amplifies in a flip-around stage (Cs = Cf, bottom-plate sampling), and a Senderowicz switched-capacitor CMFB, whose capacitors are precharged at wake-up, holds the output common mode through every sink of the OTA. A beta-multiplier bias on rppd with a start-up branch, transmission-gate switches, a cap_cmim gain array and a SystemVerilog wake-up sequencer complete the stage. It runs from 1.08 to 1.32 V over -20 to 85 C on sg13_lv devices and drives 1 pF per side. The core (sagwake_ota and sagwake_cmfb) is drawn by script, and every testbench simulates its extraction.
+sagwake is a duty-cycled, fully differential switched-capacitor amplifier with a gain of 2 or 4, for the current-sense channel of a power-management chip on IHP SG13G2. It is powered down between conversions and gives a valid output within 2 us of enable. A folded-cascode OTA with a PMOS input pair and regulated NMOS cascodes amplifies in a flip-around stage (eight capacitor units a side, bottom-plate sampling), and a Senderowicz switched-capacitor CMFB, whose capacitors are precharged at wake-up, holds the output common mode through every sink of the OTA. A beta-multiplier bias on rppd with a start-up branch, transmission-gate switches, a cap_cmim gain array and a SystemVerilog wake-up sequencer complete the stage. It runs from 1.08 to 1.32 V over -20 to 85 C on sg13_lv devices and drives 1 pF per side. The core (sagwake_ota and sagwake_cmfb) is drawn by script, and every testbench simulates its extraction.
 
 ```
-               phi1, phi2 (2 MHz)                  en, rst_n
+               phi1, phi2 (2 MHz)                  en, rst_n, gain4
                       |                                |
-                      v            pre                 v
+                      v            pre, g4             v
               +---------------+ <------------ +-----------------+
-              | sagwake_phase |               |   sagwake_seq   |---> ready
+              | sagwake_phase |               |   sagwake_seq   |---> ready, gain4_out
               +---------------+               +-----------------+
-                      | p1 p1d p2 and complements      | pwr_en, pwr_enb
+                      | p1 p1d p2 p2f p2s and          | pwr_en, pwr_enb
+                      | complements                    |
                       v                                v
    inp, inn -->  switches and caps  --> vgp, vgn --> sagwake_ota ==> outp, outn
                  (sagwake_switch,        ^              ^   |         (1 pF each)
@@ -20,7 +21,7 @@ sagwake is a duty-cycled, fully differential switched-capacitor amplifier with a
                                     vcm (reference)  sagwake_bias
 ```
 
-In phase 1 the OTA inputs are pulled to vss, the outputs are reset to vcm, and the input is sampled on Cs and Cf together. In phase 2 Cf is flipped around the OTA and Cs returns to vcm, so the differential output is twice the sampled input. The OTA inputs sit near ground, which leaves room for the PMOS pair's tail at 1.08 V. The bias gives vbp, vbpc and vbnc to the OTA, and vbn, the precharge level of vcmfb, to the CMFB. At wake-up, en powers the bias and OTA and raises pre, which holds phase 1 and precharges the CMFB. pre is released at the second phi1 rising edge after en, and ready rises with phi2 at the first amplify phase. The first output is taken at the falling edge of that phi2.
+In phase 1 the OTA inputs are pulled to vss, the outputs are reset to vcm, and the input is sampled on every unit: Cs (four units a side), Cf (two) and Cx (two). In phase 2 Cf is flipped around the OTA and Cs returns to vcm. Cx goes around the OTA with Cf at gain 2 (phase p2f) and to vcm with Cs at gain 4 (phase p2s), so the differential output is twice or four times the sampled input. The OTA inputs sit near ground, which leaves room for the PMOS pair's tail at 1.08 V. The bias gives vbp, vbpc and vbnc to the OTA, and vbn, the precharge level of vcmfb, to the CMFB. At wake-up, en powers the bias and OTA and raises pre, which holds phase 1 and precharges the CMFB. pre is released at the second phi1 rising edge after en, and ready rises with phi2 at the first amplify phase. The first output is taken at the falling edge of that phi2. gain4 is registered at every phi1 rising edge and applies to the sample that starts there, and gain4_out, registered at phi2 rising, gives the gain of the output taken at that phi2's falling edge (the datasheet's Gain setting section).
 
 ## Results
 
