@@ -21,8 +21,8 @@ BLOCKS = {
     "model_core": ("benches/model_core.sp", ["out_offset_mv", "cm_offset_mv", "node_ff", "slew_ua"]),
     "caps": ("benches/blocks/caps.sp", ["csp_ff", "cfp_ff", "cxp_ff", "csn_ff", "cfn_ff", "cxn_ff"]),
     "switch_ron": ("benches/blocks/switch_ron.sp", ["ron_mid_ohm"]),
-    "phase": ("benches/blocks/phase.sp", ["p1d_fall_ns"]),
-    "bias_start": ("benches/bias_start.sp", ["settle_ns"]),
+    "phase": ("benches/model_phase.sp", ["p1d_fall_ns"]),
+    "bias_start": ("benches/model_bias.sp", ["settle_ns"]),
 }
 
 # SCHEDULE

@@ -101,3 +101,16 @@ note). With the replica branch at four units the first output's spread missed ag
 spread came back with the replica's area, and the design keeps eight replica units at 20 uA
 more supply current. The gain spread was never near its limit (mean 1.9959, sigma 0.00067, 1.9945 to 1.9970 over the 30
 samples of the design).
+
+Second gain setting
+-------------------
+
+Splitting each side's array into Cs, Cf and Cx and adding the two Cx switches a side took the
+first output's spread from 10.3 to 12.9 mV at three sigma (mean 0.29 mV, sigma 4.21 mV) and the
+steady spread from 5.8 to 7.4 mV, with the same 30 seeds in ``signoff run
+signoff/sagwake.toml`` on the extracted core. The gain stayed at a mean of 1.9958 with a sigma
+of 0.00055. Both common-mode rows hold, and the common-mode issue that follows gain 4 is to
+bring the first output back to 7.5 mV at three sigma.
+
+The testbench wake_spread4 runs the same wake-up at gain 4 with 0.125 V of input. It has no
+row and is run by hand, for the gain spread at gain 4 (design review G5).

@@ -106,6 +106,84 @@ gain4 is registered into g4 at every rising edge of phi1, at the start of the sa
 
 The full scale at gain 4 is 0.125 V differential at the input, for the same 0.5 V differential at the output. Each side keeps all eight units on the input in phase 1, so the sampled charge, the kT/C noise at the input and the load on the driver are the same at both settings. The bias does not switch with the setting, so a gain change moves neither the common mode nor the bias. The feedback factor halves at gain 4, which doubles the linear settling time and the gain error from the OTA's finite gain.
 
+Every gain-4 figure below is a row of the project's own in ``signoff run signoff/sagwake.toml`` (CI), extracted core, except the crossover, which the same loop testbench prints. The limits are those of gain 2 with the gain's own scaled.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at gain 4
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Stage gain
+     - 3.96 to 4.04
+     - 3.9837
+     - 3.9849
+     - 3.9757
+   * - Settling to 0.1 %, 0.5 V differential step (ns)
+     - at most 150
+     - 117.2
+     - 147.7
+     - 106.5
+   * - Overshoot past the final value, share of the step (%)
+     - at most 1
+     - 0
+     - 0
+     - 0.00004
+   * - Enable to ready, worst wake-up (ns)
+     - at most 2000
+     - 1220
+     - 1221
+     - 1220
+   * - First output against its final value (%)
+     - at most 0.1
+     - 0.00018
+     - 0.00013
+     - 0.00002
+   * - Common mode of the first output, worst wake-up (mV)
+     - at most 15
+     - 0.57
+     - 0.02
+     - 0.46
+   * - Output common mode against vcm (mV)
+     - at most 15
+     - 0.57
+     - 0.42
+     - 0.46
+   * - Analog supply current, running (uA)
+     - at most 300 at tt
+     - 236
+     -
+     -
+   * - Input-referred offset sigma, 30 samples (mV)
+     - at most 3 at tt
+     - 1.73
+     -
+     -
+   * - Differential loop phase margin (deg)
+     - at least 60
+     - 88.3
+     - 89.3
+     - 88.1
+   * - Common-mode loop phase margin (deg)
+     - at least 45
+     - 85.6
+     - 79.3
+     - 86.2
+   * - Differential loop crossover (MHz)
+     -
+     - 9.3
+     - 7.8
+     - 10.2
+   * - Model against transistors, settled output (mV)
+     - at most 3
+     - 0.346
+     - 0.277
+     - 0.680
+
+The output noise from .noise on the frozen amplify phase at tt (extracted core) is 277 uV rms at gain 2 and 426 uV rms at gain 4 (``signoff sim signoff/sagwake.toml noise noise4 --corner tt``), or 138 and 107 uV referred to the input. The closed-loop bandwidth halves at gain 4 while the noise gain 1/beta doubles, so the output noise grows by about the square root of 2 and the input-referred noise falls. The settling curve at both gains is in the Curves section.
+
 Electrical characteristics
 --------------------------
 
@@ -124,43 +202,43 @@ Every figure gives its source: extracted (the drawn OTA and CMFB extracted with 
      - at least 55 (stretch 60)
      - 63.6
      - 63.9
-     - 61.1
+     - 61.0
      - extracted, CI
    * - OTA unity-gain frequency, stage load (MHz)
      -
-     - 43.7
-     - 34.3
-     - 49.9
+     - 41.5
+     - 33.2
+     - 47.2
      - extracted, CI
    * - Differential loop phase margin (deg)
      - at least 60
-     - 86.3
-     - 86.0
-     - 85.9
+     - 86.6
+     - 88.2
+     - 86.2
      - extracted, CI
    * - Common-mode loop phase margin (deg)
      - at least 45
-     - 85.9
-     - 80.3
-     - 86.4
+     - 86.0
+     - 80.2
+     - 86.5
      - extracted, CI
    * - Boost loop phase margin (deg)
      - at least 60
      - 79.7
-     - 79.8
+     - 79.9
      - 79.1
      - extracted, CI
    * - Stage gain
      - 1.98 to 2.02
      - 1.9959
      - 1.9962
-     - 1.9936
+     - 1.9935
      - extracted, CI
    * - Settling to 0.1 %, 0.5 V differential step (ns)
      - at most 150
-     - 61.8
-     - 82.6
-     - 54.4
+     - 65.7
+     - 87.1
+     - 58.2
      - extracted, CI
    * - Overshoot past the final value, share of the step (%)
      - at most 1 (own row)
@@ -176,14 +254,14 @@ Every figure gives its source: extracted (the drawn OTA and CMFB extracted with 
      - extracted, CI
    * - First output against its final value (%)
      - at most 0.1
+     - 0.00012
+     - 0.00005
      - 0.00011
-     - 0.00026
-     - 0.00014
      - extracted, CI
    * - Output common mode against vcm (mV)
      - at most 15
      - 0.57
-     - 0.46
+     - 0.44
      - 0.46
      - extracted, CI
    * - Analog supply current, running (uA)
@@ -200,13 +278,13 @@ Every figure gives its source: extracted (the drawn OTA and CMFB extracted with 
      - extracted, CI
    * - Input-referred offset sigma, 30 samples (mV)
      - at most 3 at tt
-     - 1.93
+     - 1.73
      -
      -
      - extracted, CI
    * - Output noise, closed-loop bandwidth (uV rms)
      - stretch, below 200 at tt
-     - 285 (missed)
+     - 277 (missed)
      -
      -
      - extracted, estimate from .noise, CI
@@ -218,9 +296,9 @@ Every figure gives its source: extracted (the drawn OTA and CMFB extracted with 
      - extracted core in the load, CI
    * - Model against transistors, settled output (mV)
      - at most 3
-     - 0.180
+     - 0.181
      - 0.151
-     - 0.431
+     - 0.450
      - model and extracted, CI
    * - Gain error (%)
      -
@@ -240,7 +318,7 @@ The model and the linearity record are described in the model note, the mismatch
 Curves
 ------
 
-The curves are made by ``make plots`` (scripts/datasheet_plots.py) from the data of ``signoff sim signoff/sagwake.toml stage loop noise --corner tt -j 2``, extracted core, and each picture names that run.
+The curves are made by ``make plots`` (scripts/datasheet_plots.py) from the data of ``signoff sim signoff/sagwake.toml stage stage4 loop noise noise4 --corner tt -j 2``, extracted core, and each picture names that run.
 
 .. figure:: datasheet_wakeup.png
 
@@ -248,7 +326,7 @@ The curves are made by ``make plots`` (scripts/datasheet_plots.py) from the data
 
 .. figure:: datasheet_settling.png
 
-   One amplify phase of the alternating 0.25 V input, and its distance from the final value against the 0.1 % band.
+   One amplify phase of the alternating full-scale input at gain 2 (0.25 V) and gain 4 (0.125 V), and the distance of each from its final value against the 0.1 % band.
 
 .. figure:: datasheet_loops.png
 
@@ -256,12 +334,12 @@ The curves are made by ``make plots`` (scripts/datasheet_plots.py) from the data
 
 .. figure:: datasheet_noise.png
 
-   Differential output noise density in the amplify phase (estimate from .noise).
+   Differential output noise density in the amplify phase at both gains (estimate from .noise).
 
 Sequencer
 ---------
 
-The sequencer is 17 standard cells of the kit after the stock OpenROAD flow (flow testbench, CI), on a 61 by 61 um die. Its own testbench, reset test and flow are described in the sequencer note.
+The sequencer is 26 standard cells of the kit after the stock OpenROAD flow (flow testbench, CI), on a 61 by 61 um die. Its own testbench, reset test and flow are described in the sequencer note.
 
 Layout
 ------

@@ -25,54 +25,67 @@ In phase 1 the OTA inputs are pulled to vss, the outputs are reset to vcm, and t
 
 ## Results
 
-Figures from `signoff run signoff/sagwake.toml` at the three corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C, wcs passives) and ff_hot (1.32 V, 85 C, bcs passives). Every figure is from the extracted core (sagwake_ota and sagwake_cmfb, capacitance only) with the bias, switches, capacitor array, phase drivers and sequencer from their schematics, except the model's row, which compares the real-number model with that stage. The frozen amplify-phase figures (OTA gain, phase margins, boost loop, noise) take their operating point from a transient of the clocked stage in the same deck.
+Figures from `signoff run signoff/sagwake.toml` at the three corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C, wcs passives) and ff_hot (1.32 V, 85 C, bcs passives), run on the commit that added gain 4. Every figure is from the extracted core (sagwake_ota and sagwake_cmfb, capacitance only) with the bias, switches, capacitor array, phase drivers and sequencer from their schematics, except the model's rows, which compare the real-number model with that stage. The frozen amplify-phase figures (OTA gain, phase margins, boost loop, noise) take their operating point from a transient of the clocked stage in the same deck. Each gain-4 figure (column "4") is a row of the project's own with the limit of its gain-2 row, the gain scaled. A blank gain-4 cell is a figure that does not depend on the setting or was not run at gain 4.
+
+| Row | Limit | tt, 2 | tt, 4 | ss_cold, 2 | ss_cold, 4 | ff_hot, 2 | ff_hot, 4 |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| OTA DC gain (dB) | at least 55 (stretch 60) | 63.6 | | 63.9 | | 61.0 | |
+| Differential loop phase margin (deg) | at least 60 | 86.6 | 88.3 | 88.2 | 89.3 | 86.2 | 88.1 |
+| Common-mode loop phase margin (deg) | at least 45 | 86.0 | 85.6 | 80.2 | 79.3 | 86.5 | 86.2 |
+| Boost loop phase margin (deg) | at least 60 (own row boost_phase_margin) | 79.7 | | 79.9 | | 79.1 | |
+| Stage gain | 1.98 to 2.02, and 3.96 to 4.04 | 1.9959 | 3.9837 | 1.9962 | 3.9849 | 1.9935 | 3.9757 |
+| Settling to 0.1%, 0.5 V differential step (ns) | at most 150 | 65.7 | 117.2 | 87.1 | 147.7 | 58.2 | 106.5 |
+| Overshoot past the final value, share of the step (%) | at most 1 (own row overshoot) | 0 | 0 | 0 | 0 | 0.0003 | 0.00004 |
+| Enable to ready, worst wake-up (ns) | at most 2000 | 1220 | 1220 | 1221 | 1221 | 1220 | 1220 |
+| First output error against its final value (%) | at most 0.1 | 0.00012 | 0.00018 | 0.00005 | 0.00013 | 0.00011 | 0.00002 |
+| Output common-mode error (mV) | at most 15 | 0.57 | 0.57 | 0.44 | 0.42 | 0.46 | 0.46 |
+| Common-mode error of the first output, worst wake-up (mV) | at most 15 (own row wake_first_cm_error) | 0.57 | 0.57 | 0.02 | 0.02 | 0.46 | 0.46 |
+| Analog supply current, running (uA) | at most 300 at tt | 236 | 236 | | | | |
+| Analog supply current, powered down (nA) | at most 500 at ff_hot | | | | | 85 | |
+| Input-referred offset sigma, 30 samples (mV) | at most 3 at tt | 1.73 | 1.73 | | | | |
+| Output noise, estimate from .noise (uV rms) | stretch, below 200 at tt (gain 2) | 277 (missed) | 426 | | | | |
+| Bias within 1% after enable (ns) | at most 400 | 196 | | 225 | | 179 | |
+| Bias error after a slow supply ramp (%) | at most 1 | 0.00002 | | 0 | | 0.00001 | |
+| Real-number model against the stage, settled differential output (mV) | at most 3 | 0.181 | 0.346 | 0.151 | 0.277 | 0.450 | 0.680 |
+
+The gain-4 noise is from `signoff sim signoff/sagwake.toml noise4 --corner tt` on the same tree, and no row gates it. Referred to the input the noise is 138 uV at gain 2 and 107 uV at gain 4, so the higher setting gives the better input resolution at a quarter of the input range. The gain-4 rows share every limit with gain 2, the gain's own scaled, and the settling at ss_cold (147.7 ns) is the figure with the least margin in the table. Three attempts at more bandwidth through the bias current are recorded in the design review (G1) and the crossings note.
+
+The mode testbench changes gain4 while the stage runs at alternating full-scale input: in the middle of phase 1, in the middle of phase 2, and 90 ps before two phi1 rising edges, inside the window of the g4 flop. Its rows are the project's own and hold at every corner:
 
 | Row | Limit | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- | --- |
-| OTA DC gain (dB) | at least 55 (stretch 60) | 63.6 | 63.9 | 61.1 |
-| Differential loop phase margin (deg) | at least 60 | 86.3 | 86.0 | 85.9 |
-| Common-mode loop phase margin (deg) | at least 45 | 85.9 | 80.3 | 86.4 |
-| Boost loop phase margin (deg) | at least 60 (own row boost_phase_margin) | 79.7 | 79.8 | 79.1 |
-| Stage gain | 1.98 to 2.02 | 1.9959 | 1.9962 | 1.9936 |
-| Settling to 0.1%, 0.5 V differential step (ns) | at most 150 | 61.8 | 82.6 | 54.4 |
-| Overshoot past the final value, share of the step (%) | at most 1 (own row overshoot) | 0 | 0 | 0.0003 |
-| Enable to ready, worst wake-up (ns) | at most 2000 | 1220 | 1221 | 1220 |
-| First output error against its final value (%) | at most 0.1 | 0.00011 | 0.00026 | 0.00014 |
-| Output common-mode error (mV) | at most 15 | 0.57 | 0.46 | 0.46 |
-| Common-mode error of the first output, worst wake-up (mV) | at most 15 (own row wake_first_cm_error) | 0.57 | 0.02 | 0.46 |
-| Analog supply current, running (uA) | at most 300 at tt | 236 | | |
-| Analog supply current, powered down (nA) | at most 500 at ff_hot | | | 85 |
-| Input-referred offset sigma, 30 samples (mV) | at most 3 at tt | 1.93 | | |
-| Output noise, estimate from .noise (uV rms) | stretch, below 200 at tt | 285 (missed) | | |
-| Bias within 1% after enable (ns) | at most 400 | 196 | 225 | 179 |
-| Bias error after a slow supply ramp (%) | at most 1 | 0.00002 | 0 | 0.00001 |
-| Real-number model against the stage, settled differential output (mV) | at most 3 | 0.180 | 0.151 | 0.431 |
+| Outputs at another gain than gain4_out reports, or at another setting than gain4 held at their phi1 edge | 0 | 0 | 0 | 0 |
+| Outputs with ready low | 0 | 0 | 0 | 0 |
+| Every output against the later outputs at its setting and input (%) | at most 0.1 | 0.00017 | 0.00013 | 0.00060 |
+| Output common mode of every output (mV) | at most 15 | 0.57 | 0.46 | 0.44 |
 
-The stage testbench wakes the stage three times: en just after a phi1 edge, en just before one, and after a 100 ns low pulse on en while running. At tt ready came 1220 ns, 780 ns and 1110 ns after en, and the first outputs were within 0.00011% of the output two amplify phases later, with their common mode within 0.57 mV of vcm.
+The stage testbench wakes the stage three times at gain 2: en just after a phi1 edge, en just before one, and after a 100 ns low pulse on en while running. At tt ready came 1220 ns, 780 ns and 1110 ns after en, and the first outputs were within 0.00012% of the output two amplify phases later, with their common mode within 0.57 mV of vcm. The gain-4 testbench (stage4) wakes it twice, en just after and just before a phi1 edge, with gain4 held high, and checks that gain4_out is high at every output.
 
 The project's own rows on one wake-up at full swing, judged on 30 fixed-seed mismatch samples at tt at mean plus and minus three sigma (testbench wake_spread, same run):
 
 | Row | Limit | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma |
 | --- | --- | --- | --- | --- | --- |
-| First output's common mode against vcm (mV) | within 15 | 1.02 | 3.11 | -8.31 | 10.34 |
-| Common mode two amplify phases later (mV) | within 15 | 0.35 | 1.80 | -5.06 | 5.76 |
-| Gain from the two later amplify phases | 1.98 to 2.02 | 1.9959 | 0.00067 | 1.9939 | 1.9979 |
+| First output's common mode against vcm (mV) | within 15 | 0.29 | 4.21 | -12.35 | 12.93 |
+| Common mode two amplify phases later (mV) | within 15 | -0.03 | 2.47 | -7.44 | 7.38 |
+| Gain from the two later amplify phases | 1.98 to 2.02 | 1.9958 | 0.00055 | 1.9942 | 1.9975 |
+
+The first output's common-mode spread grew from 10.3 to 12.9 mV at three sigma when the array was split and the Cx switches were added. It is within its row, and the common-mode issue that follows gain 4 is to bring it to 7.5 mV.
 
 Each drawn cell has its own configuration of kind analog, in which signoff runs the kit's DRC deck, LVS and the extraction, and judges one row on that cell extracted (`signoff run signoff/sagwake_ota.toml`, `signoff run signoff/sagwake_cmfb.toml`). Both pass DRC with no error and match in LVS. The drawn OTA gives 61.1 to 63.9 dB of DC gain there, and the drawn CMFB (with the OTA from its schematic) 79.7 to 85.9 deg of common-mode phase margin. The planted layout fault, a via stack left out of the CMFB script, fails LVS there. `make rules` measures LU.b and the wide-metal spaces on both cells with the project's own script, and finds no violation. The layout note (doc/layout.rst) has the floorplans and pictures.
 
-The same run judges the sequencer (testbench logic, RTL inside the model, and the Yosys netlist in the reset test) and its OpenROAD flow (testbench flow), each once:
+The same run judges the sequencer (testbench logic, the RTL and the Yosys netlist each inside the model, and both in the reset test) and its OpenROAD flow (testbench flow), each once:
 
 | Row | Limit | Figure |
 | --- | --- | --- |
-| Failed checks of the sequencer testbench around the model (23971 checks) | 0 | 0 |
+| Failed checks of the sequencer testbench around the model (50882 checks on the RTL, 50930 on the netlist) | 0 | 0 |
 | Unknown outputs in the reset test (32054 samples each on RTL and netlist) | 0 | 0 |
 | Routing violations | 0 | 0 |
-| Setup slack, slow and fast corners, 5 % derate (ns) | at least 0 | 189.24, 189.56 |
-| Hold slack, slow and fast corners, 5 % derate (ns) | at least 0 | 0.796, 0.304 |
+| Setup slack, slow and fast corners, 5 % derate (ns) | at least 0 | 189.15, 189.52 |
+| Hold slack, slow and fast corners, 5 % derate (ns) | at least 0 | 0.766, 0.293 |
 
-Three planted faults are caught in the faults check of the same run: the bias's start-up capacitor returned to vdda instead of vss (bias_ramp), the feedback capacitors sampling vcm instead of the input (model_agreement, since the block runs that set the model's parameters give the same figures with it), and pre released one phi1 edge early (logic_bench). The fourth, in the CMFB layout, fails LVS in the CMFB's own configuration (above).
+Four planted faults are caught in the faults check of the same run: the bias's start-up capacitor returned to vdda instead of vss (bias_ramp), the feedback capacitors (Cf and Cx) sampling vcm instead of the input (model_agreement, since the block runs that set the model's parameters give the same figures with it), pre released one phi1 edge early (logic_bench), and g4 clocked on phi2 instead of phi1 (logic_bench). The fifth, in the CMFB layout, fails LVS in the CMFB's own configuration (above).
 
-The crossings of the ranges (temperature and supply corners, passives against transistors, split supplies) are recorded in doc/crossings.rst, and the review cases in doc/design_review.rst. The real-number model, its parameters and the linearity record are in doc/sagwake_model.rst, the sequencer's testbenches and flow in doc/sagwake_seq.rst, and the datasheet in doc/datasheet.rst. The stretch noise row is missed, and it is the only item in `signoff/pending`.
+The crossings of the ranges (temperature and supply corners, passives against transistors, split supplies) are recorded in doc/crossings.rst, and the review cases in doc/design_review.rst. The real-number model, its parameters and the linearity record are in doc/sagwake_model.rst, the sequencer's testbenches and flow in doc/sagwake_seq.rst, and the datasheet in doc/datasheet.rst. `signoff/pending` lists the missed stretch noise row and the gain-4 gain at the crossing ff_hot_low (1.08 V, 85 C), which `make crossings` records and CI does not run.
 
 ## Getting started
 
@@ -83,9 +96,9 @@ make stage      # builds every netlist and runs the whole stage at tt, printing 
 bash .ci/run    # installs what is missing, builds everything, runs the unit tests and sign-off
 ```
 
-The project needs the sign-off command `signoff` (read `signoff help`), xschem, ngspice, Yosys, KLayout, Magic, netgen, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow), Python 3 with venv, and the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk). `make venv` puts NumPy, pytest, Matplotlib and KLayout's Python module in a virtual environment under build/, since the system's python3 may refuse pip. Only a last line of `SIGNOFF PASS` is signed off. All three configurations now end in `SIGNOFF PASS`. The stretch noise row is missed, and a stretch row gates nothing.
+The project needs the sign-off command `signoff` (read `signoff help`), xschem, ngspice, Yosys, KLayout, Magic, netgen, Icarus Verilog, Verilator (for `make model-speed` only), OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow), Python 3 with venv, and the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk). `make venv` puts NumPy, pytest, Matplotlib and KLayout's Python module in a virtual environment under build/, since the system's python3 may refuse pip. Only a last line of `SIGNOFF PASS` is signed off. All three configurations now end in `SIGNOFF PASS`. The stretch noise row is missed, and a stretch row gates nothing.
 
-The test command is `make test`: it runs the unit tests of the measurement code (`make unit`), the project's own layout rule check on both drawn cells (`make rules`) and `signoff run` on every configuration in `signoff/` (`make check`). Records that CI does not run are make targets: `make crossings`, `make linearity`, `make ota-op`, `make frozen-without-dc`, `make pictures` and `make plots` (the datasheet's curves). `make flow` runs the sequencer's flow alone.
+The test command is `make test`: it runs the unit tests of the measurement code (`make unit`), the project's own layout rule check on both drawn cells (`make rules`) and `signoff run` on every configuration in `signoff/` (`make check`). Records that CI does not run are make targets: `make crossings`, `make linearity`, `make ota-op`, `make frozen-without-dc`, `make model-speed` (the model's run time over 1 ms of conversions in Icarus and Verilator), `make pictures` and `make plots` (the datasheet's curves). `make flow` runs the sequencer's flow alone.
 
 ## Layout of the repository
 
