@@ -113,4 +113,9 @@ of 0.00055. Both common-mode rows hold, and the common-mode issue that follows g
 bring the first output back to 7.5 mV at three sigma.
 
 The testbench wake_spread4 runs the same wake-up at gain 4 with 0.125 V of input. It has no
-row and is run by hand, for the gain spread at gain 4 (design review G5).
+row and is run by hand, for the gain spread at gain 4 (design review G5). With
+``signoff sim signoff/sagwake.toml wake_spread4 --corner tt --samples 30`` on the extracted
+core the gain had a mean of 3.9837 and a sigma of 0.0016 (3.9790 to 3.9884 at three sigma,
+against 3.96 to 4.04), and both common-mode figures matched those of gain 2 to within 0.02 mV,
+since the common mode does not depend on the setting. The kit's cap_cmim model carries no
+mismatch in these runs, so the gain spread is that of the OTA's gain alone.

@@ -61,11 +61,15 @@ Results
 
 Every figure below is from ``make crossings``, which runs ``signoff sim
 crossings/sagwake_crossings.toml BENCH --corner`` with all nine crossings for bias_start,
-switch_ron, phase, caps, ota_ac, boost_loop, loop and stage, on the extracted core. Every
-binding row of the specification and every row of the project's own configuration that these
-testbenches print was met at every crossing. Two rows were missed, and make crossings ended with
-an error for them: the stretch OTA gain of 60 dB at ff_hot_low (59.1 dB), and the supply
-current at ff_hot_low (303 uA), a row that applies at tt only and is given for information.
+switch_ron, phase, caps, ota_ac, boost_loop, loop, stage and stage4, on the extracted core.
+After the array was split for gain 4 the stage, stage4, loop and phase testbenches were run
+again with that command, bench by bench, and their columns below are from those runs. The OTA
+gain, boost loop, bias start, switch and capacitor figures are from the record before the
+split, whose cells did not change. Every binding row of the specification and every row of the
+project's own configuration that these testbenches print was met at every crossing, except the
+gain-4 gain at ff_hot_low (next section). The stretch OTA gain of 60 dB was missed at
+ff_hot_low (59.1 dB), and the supply current at ff_hot_low (303 uA) is over the limit of a row
+that applies at tt only and is given for information.
 
 .. list-table::
    :header-rows: 1
@@ -81,82 +85,82 @@ current at ff_hot_low (303 uA), a row that applies at tt only and is given for i
      - Bias start (ns)
    * - ss_hot_low
      - 60.3
-     - 86.2 / 84.5
+     - 86.9 / 84.6
      - 80.4
-     - 1.9934
-     - 76.0
+     - 1.9933
+     - 80.5
      - 0
-     - 0.38
+     - 0.35
      - 238
    * - ff_cold_high
      - 65.2
-     - 86.3 / 86.5
+     - 86.5 / 86.6
      - 79.6
      - 1.9965
-     - 51.7
+     - 55.4
      - 0
      - 0.88
      - 163
    * - ff_hot_low
      - 59.1 (stretch missed)
-     - 86.0 / 86.6
+     - 86.3 / 86.6
      - 80.3
-     - 1.9895
-     - 61.2
-     - 0.0002
-     - 0.26
+     - 1.9894
+     - 65.1
+     - 0.0001
+     - 0.30
      - 199
    * - ss_cold_bcs
      - 62.5
-     - 85.2 / 81.1
+     - 87.4 / 81.1
      - 80.6
      - 1.9953
-     - 69.3
+     - 73.4
      - 0
-     - 0.57
+     - 0.55
      - 210
    * - ff_hot_wcs
      - 62.1
-     - 86.0 / 85.3
+     - 86.2 / 85.5
      - 78.1
-     - 1.9946
-     - 62.4
-     - 0.0002
+     - 1.9945
+     - 66.5
+     - 0.0001
      - 0.44
      - 191
    * - tt_bcs
      - 63.0
-     - 86.2 / 86.4
+     - 86.6 / 86.5
      - 80.1
      - 1.9954
-     - 57.1
+     - 60.9
      - 0
      - 0.56
      - 189
    * - tt_wcs
      - 64.2
-     - 86.3 / 85.5
+     - 86.7 / 85.5
      - 79.4
      - 1.9963
-     - 66.6
+     - 70.8
      - 0
      - 0.57
      - 202
    * - tt_vdda_low
      - 62.3
-     - 86.3 / 86.5
+     - 86.6 / 86.5
      - 80.2
      - 1.9950
-     - 65.8
+     - 70.0
      - 0
-     - 0.66
+     - 0.58
      - 212
    * - tt_vddd_low
      - 64.6
-     - 86.2 / 85.5
+     - 86.7 / 85.6
      - 79.3
      - 1.9964
-     - 58.2
+     - 62.1
      - 0
      - 0.73
      - 182
@@ -165,20 +169,118 @@ The common-mode error is the larger of cm_error and wake_first_cm_error. At ever
 ready came 1220 ns after en in the worst wake-up, the first output was within 0.0006 % of the
 output two amplify phases later, and the bias's ramp error was under 0.0001 %. The switches'
 peak on-resistance at vcm was largest at ss_cold_bcs (4.1 kohm, against a budget of 20 kohm),
-the phase drivers' p1d delay lay between 2.05 and 3.64 ns, and the gain capacitors kept a ratio
-of 1.000 on both sides.
+the phase drivers' p1d delay lay between 2.04 and 3.64 ns with no missed edge or glitch on the gain phases, and the gain capacitors
+kept a ratio of 1.000 on both sides (record before the split).
 
 The lowest OTA gain and stage gain are both at ff_hot_low, where the output stack cannot hold
-every device in saturation at full swing (design review, B3 and G2). The gain there is 1.9895,
+every device in saturation at full swing (design review, B3 and G2). The gain there is 1.9894,
 within the row but 0.5 % low, against 1.9929 before the OTA's sinks were changed, and the OTA
 gain is 59.1 dB against 61.4 dB. The likely cause is the shorter sinks (7/1.4 um against
 10/2 um) and their lower output resistance, which was not measured on its own. At a gain of 4
-the loop-gain error doubles, so this crossing is where the second gain setting has the least
-room (review case G2). The first output's common
+the loop-gain error doubles, and this crossing is where the second gain setting misses (next
+section). The first output's common
 mode, which depends on the folding node through the precharge level, stays under 0.9 mV from
 vcm at every crossing without mismatch.
 
 The previous circuit (tail 80 uA, sinks of 10/2 um) was run at the same crossings with the OTA
 and CMFB from their schematics (``make crossings CROSSING_VIEW=--schematic``) and extracted,
 and met every row, the stretch gain included (lowest 61.4 dB at ff_hot_low). Its settling was
-50.6 to 92.6 ns extracted, against 51.7 to 76.0 ns now.
+50.6 to 92.6 ns extracted, against 51.7 to 76.0 ns before the split and 55.4 to 80.5 ns with
+the split array and its Cx switches.
+
+Gain 4
+------
+
+``make crossings`` runs the gain-4 stage testbench (stage4) at the nine crossings as well. The
+figures below are from ``signoff sim crossings/sagwake_crossings.toml stage4 --corner`` with
+all nine crossings, the command that the target runs, on the extracted core with the split
+array. The first output was within 0.0013 % of the output two amplify phases later, ready came
+1220 ns after en, and the output common mode stayed within 0.89 mV of vcm at every crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Gain (3.96 to 4.04)
+     - Settling (ns)
+     - Supply current (uA)
+   * - ss_hot_low
+     - 3.9736
+     - 144.5
+     - 213
+   * - ff_cold_high
+     - 3.9862
+     - 97.2
+     - 269
+   * - ff_hot_low
+     - 3.9598 (missed)
+     - 118.3
+     - 303
+   * - ss_cold_bcs
+     - 3.9813
+     - 127.1
+     - 184
+   * - ff_hot_wcs
+     - 3.9798
+     - 120.3
+     - 285
+   * - tt_bcs
+     - 3.9819
+     - 109.4
+     - 264
+   * - tt_wcs
+     - 3.9852
+     - 125.3
+     - 212
+   * - tt_vdda_low
+     - 3.9803
+     - 124.7
+     - 214
+   * - tt_vddd_low
+     - 3.9857
+     - 111.0
+     - 255
+
+The gain at ff_hot_low is 3.9598, 0.0002 below its row, which is listed in signoff/pending.
+At a gain of 4 the feedback factor is 0.196, half that of gain 2, so the error from the OTA's
+finite gain doubles, and at ff, 85 C and 1.08 V the OTA's gain at full swing is lowest (design
+review B3, G2 and M2). The settling at gain 4 has the least margin at ss_cold (147.7 ns in CI)
+and at ss_hot_low (144.5 ns). Both figures move with the bias current, in opposite directions.
+Three attempts scaled the bias's three rppd resistors together, which scales every current of
+the bias and the OTA, and were run on copies of the project with stage4 at ss_cold and
+ff_hot_low:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Resistors
+     - Supply current at tt (uA)
+     - Settling at ss_cold (ns)
+     - Gain at ff_hot_low
+   * - Design
+     - as drawn in the schematic
+     - 236
+     - 147.7
+     - 3.9598
+   * - 1
+     - 0.93 times
+     - 254
+     - 140.5
+     - not run
+   * - 2
+     - 0.88 times
+     - 271
+     - 134.7
+     - 3.9536
+   * - 3
+     - 1.06 times
+     - not run
+     - 153.8 (missed)
+     - 3.9621
+
+More current takes every vdsat up and the OTA's gain at ff_hot_low down, and less current
+loses the settling at the slow corner, so no bias current meets both. Attempt 2 kept bias_start
+at 172 to 215 ns. The design keeps its bias. The fix left for the crossing is in the OTA: a lower
+vdsat for the PMOS loads and cascodes (wider devices at the same current), as review case M2
+proposes, which needs the drawn OTA redrawn and was not tried.

@@ -304,13 +304,13 @@ Every figure gives its source: extracted (the drawn OTA and CMFB extracted with 
      -
      - -0.201
      - -0.185
-     - -0.312
+     - -0.317
      - extracted, ``make linearity``
    * - Integral nonlinearity, full scale (%)
      -
      - 0.0030
      - 0.0028
-     - 0.0071
+     - 0.0075
      - extracted, ``make linearity``
 
 The model and the linearity record are described in the model note, the mismatch spread of the common mode and gain in the common-mode spread note, and the ranges' crossings in the crossings note. The OTA note has the operating point of every OTA device.

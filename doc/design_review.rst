@@ -276,8 +276,10 @@ setting, the remaining leaf cells), and L1 and L2 those of the review of the las
      - The caps testbench gives ideal gains of 2.000 and 4.000 on both sides at every corner
        from the schematic, where the kit's model has no mismatch or plate parasitics. The
        ratios from the drawn array's extraction wait for the array's layout, which is not yet
-       drawn. The gain spread at gain 4 from 30 mismatch samples (testbench wake_spread4, by
-       hand) is given in the common-mode spread note.
+       drawn. The stage gain from 30 mismatch samples at tt (testbench wake_spread4, by hand)
+       lies within 3.9790 to 3.9884 at three sigma at gain 4, and 1.9942 to 1.9975 at gain 2
+       (gain_spread), with no capacitor mismatch in the kit's model (the common-mode spread
+       note).
    * - G6
      - Each sink carried 65 uA against the tail's 80 uA, so a full-scale step cut off one NMOS
        cascode, drove its boost amplifier to the rail, and left an overshoot of 10 % of the

@@ -83,7 +83,7 @@ Every parameter defaults to zero, and the model stops at time zero if one that m
 Parameters
 ----------
 
-The model testbench (``model``, benches/model_bench.py) runs the block testbenches below at its corner, on the same netlists that signoff gives it (the drawn OTA and CMFB extracted, the rest from schematics), and derives the parameters from their figures. It then runs the model in Icarus and the whole stage on transistors with the same clocks, wake-up, input levels and gain4. The values below are from ``signoff sim signoff/sagwake.toml model --corner tt`` with the capacitor split in place. ss_cold and ff_hot have not been run since the split.
+The model testbench (``model``, benches/model_bench.py) runs the block testbenches below at its corner, on the same netlists that signoff gives it (the drawn OTA and CMFB extracted, the rest from schematics), and derives the parameters from their figures. It then runs the model in Icarus and the whole stage on transistors with the same clocks, wake-up, input levels and gain4. The values below are from ``signoff sim signoff/sagwake.toml model --corner tt`` with the capacitor split in place, with P1D_DELAY_NS from the phase testbench of that time (2.69 ns with the final phase drivers).
 
 .. list-table::
    :header-rows: 1
@@ -122,11 +122,13 @@ The model testbench (``model``, benches/model_bench.py) runs the block testbench
      - model_core, output common mode against vcm
      - 0.051
    * - BIAS_START_NS
-     - bias_start, settle_ns
+     - model_bias, settle_ns
      - 195.9
    * - P1D_DELAY_NS
-     - phase, p1d_fall_ns
+     - model_phase, p1d_fall_ns
      - 2.76
+
+model_bias and model_phase are short runs on the fixtures of the bias_start and phase testbenches (benches/bias_step.inc and benches/blocks/phase_fixture.inc): the enable step of the bias with its wake-up load over 5 us, and the phase drivers with their loads over two periods. They print the same figures as the full testbenches at the three corners (195.9, 225.09 and 178.97 ns, and 2.69, 3.84 and 2.08 ns at tt, ss_cold and ff_hot, ``signoff sim`` of both on a scratch configuration naming them) at about a tenth of the run time, which the full testbenches spend on the slow supply ramp and on the gain-phase checks.
 
 model_core (benches/model_core.sp) is built on the frozen amplify-phase fixture of ota_ac at gain 2. It adds a third copy of the network and OTA whose inputs, outputs and vcmfb are held by sources at the clocked copy's DC, so that the summing node and the output current can be measured directly. In that copy every bottom plate ends on an AC ground (Cs and, at gain 4, Cx on vcm, Cf and, at gain 2, Cx on the held outputs), so node_ff is Cs + Cf + Cx + the OTA input and wiring in either setting. At tt the units give 797.7 fF of it and the OTA input and wiring the other 221.4 fF.
 
@@ -153,12 +155,12 @@ Figures from ``signoff sim signoff/sagwake.toml model --corner tt``, model again
    * - Enable to ready, model and stage (ns)
      - 1220, 1220.3
 
-The largest difference is at full scale in both settings, 0.036 % of the output at gain 2 and 0.069 % at gain 4, and the model's output is the larger in magnitude at every level but zero. Toward zero input the difference falls faster than the output (0.052 mV at half scale at gain 2, 0.101 mV at gain 4), so part of it grows with the swing. Its cause is not traced. Before the split, ``make linearity`` gave error_mv of 0.151 mV at ss_cold and 0.431 mV at ff_hot.
+The largest difference is at full scale in both settings, 0.036 % of the output at gain 2 and 0.069 % at gain 4, and the model's output is the larger in magnitude at every level but zero. Toward zero input the difference falls faster than the output (0.052 mV at half scale at gain 2, 0.101 mV at gain 4), so part of it grows with the swing. Its cause is not traced. With the split, ``signoff run signoff/sagwake.toml`` gave error_mv of 0.181, 0.151 and 0.450 mV and error_gain4_mv of 0.346, 0.277 and 0.680 mV at tt, ss_cold and ff_hot.
 
 Linearity
 ---------
 
-This record is from the circuit before the capacitor split (gain 2 only, Cs and Cf of four units each) and has not been rerun since. ``make linearity`` sweeps the input from -0.3 to 0.3 V in 25 mV steps through the model, and runs the transistors at the seven gain-2 agreement levels and at 0.3 and 0.35 V of both signs, beyond full scale. Gain error is the slope of the best line against 2, fitted through the whole sweep for the model and through the points within full scale for the transistors. Integral nonlinearity is the largest distance from that line, in per cent of the 1 V full-scale output span. Past full scale we give the largest distance of a transistor point from the line, in per cent of the line's value there.
+The record below is from ``make linearity`` on the split array at gain 2. ``make linearity`` sweeps the input from -0.3 to 0.3 V in 25 mV steps through the model, and runs the transistors at the seven gain-2 agreement levels and at 0.3 and 0.35 V of both signs, beyond full scale. Gain error is the slope of the best line against 2, fitted through the whole sweep for the model and through the points within full scale for the transistors. Integral nonlinearity is the largest distance from that line, in per cent of the 1 V full-scale output span. Past full scale we give the largest distance of a transistor point from the line, in per cent of the line's value there.
 
 .. list-table::
    :header-rows: 1
@@ -168,13 +170,13 @@ This record is from the circuit before the capacitor split (gain 2 only, Cs and 
      - ss_cold
      - ff_hot
    * - Gain error, model (%)
-     - -0.168
+     - -0.169
      - -0.158
-     - -0.235
+     - -0.236
    * - Gain error, extracted core (%)
      - -0.201
      - -0.185
-     - -0.312
+     - -0.317
    * - Integral nonlinearity, model (%)
      - 0
      - 0
@@ -182,38 +184,20 @@ This record is from the circuit before the capacitor split (gain 2 only, Cs and 
    * - Integral nonlinearity, extracted core (%)
      - 0.0030
      - 0.0028
-     - 0.0071
+     - 0.0075
    * - Past full scale, 0.3 and 0.35 V, extracted core (%)
      - 0.095
      - 0.076
-     - 0.179
+     - 0.183
 
-No point failed. The model's nonlinearity is zero because the model has no swing limit or gain compression. Its sweep therefore shows only the gain error, and the nonlinearity of the stage is taken from the transistor points. The stage compresses above full scale, most at ff_hot, where the output at 0.35 V is 1.2 mV short of the line. That is the limit of the model's use: past full scale the model overstates the output by up to 1.8 mV (ff_hot, 0.35 V).
+No point failed. The model's nonlinearity is zero because the model has no swing limit or gain compression. Its sweep therefore shows only the gain error, and the nonlinearity of the stage is taken from the transistor points. The stage compresses above full scale, most at ff_hot, where the output at 0.35 V is 0.18 % short of the line. That is the limit of the model's use past full scale. The same run gave the model's agreement at gain 4 as 0.346, 0.277 and 0.681 mV at tt, ss_cold and ff_hot. The sweep was not repeated at gain 4.
 
 Run time of the testbench
 -------------------------
 
 The block runs and the transistor stage need nothing of each other, so the testbench runs them in a pool, one ngspice thread each, and the model after them. The stage run, one of the two longest, is submitted first. The pool has four workers, and MODEL_BENCH_WORKERS sets a smaller one on a shared machine. Before the split, with four workers, the planted fault on model_agreement took 14.5 minutes of CI when the runs went one after another, and the clean-clone CI took 21 min 5 s with the pool against 27 min 45 s without it.
 
-The tt run above had two workers, and its runs took:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Run
-     - Wall time (s)
-   * - model_stage, 8.55 us transient
-     - 190
-   * - phase
-     - 197
-   * - bias_start
-     - 136
-   * - model_core
-     - 113
-   * - ota_ac
-     - 81
-   * - caps, switch_ron
-     - 1
+In the tt run above, with two workers and the full phase and bias_start testbenches as block runs, the stage took 190 s, phase 197 s, bias_start 136 s, model_core 113 s and ota_ac 81 s of wall time. In a whole ``signoff run`` with eight jobs the phase and bias_start runs took 412 and 284 s at tt, about as long as the stage, and the testbench ran at three corners twice (its row and the planted fault on it). The short runs model_phase and model_bias, which give the same two figures, now take their place.
 
 The model itself takes well under a second.
 
