@@ -1,4 +1,7 @@
 """Figures of the sagwake testbenches, taken from waveforms that ngspice writes with wrdata."""
+import os
+import sys
+
 import numpy as np
 
 
@@ -254,3 +257,17 @@ def mode_figures(table, vddd, window=1e-9, gains=(2.0, 4.0)):
         "mode_outputs": len(outputs),
         "mode_gain4_outputs": sum(output[0] for output in outputs),
     }
+
+
+def post(name, data, columns, figures_of):
+    """Print the figures of a deck's table in the signoff run folder, or fail with the reason."""
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    vddd = float(os.environ.get("SIGNOFF_VDDD") or os.environ["SIGNOFF_VDD"])
+    try:
+        figures = figures_of(read_table(os.path.join(folder, data), columns), vddd)
+    except MeasureError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    for figure, value in figures.items():
+        print(f"{figure} = {value:.6g}")
+    return 0

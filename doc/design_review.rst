@@ -9,7 +9,7 @@ first review, S1 and S2 the cases of the second reading, P1 to P5 the cases foun
 first landing, and B1 onwards those of the review of the regulated-cascode OTA, which worked
 concrete cases through the specification and the circuit as built. G1 to G6 are cases of
 the review of the work past the specification (margins at the slow corner, the second gain
-setting, the remaining leaf cells), and L1 and L2 those of the review of the last landing.
+setting, the remaining leaf cells), L1 and L2 those of the review of the last landing, and M2 a case of the review of the common mode under disturbance that the gain-4 crossings bear on.
 
 .. list-table::
    :header-rows: 1
@@ -311,3 +311,15 @@ setting, the remaining leaf cells), and L1 and L2 those of the review of the las
      - The operating point is taken on the extracted OTA at the three corners and at three
        output points, with every device's vds, vdsat and the smallest margin.
      - ``make ota-op``, whose tables are in the OTA note.
+   * - M2
+     - At ff, 85 C and 1.08 V the gain-2 stage gain is 1.9894, 0.5 % low, and at gain 4 the
+       error from the OTA's finite gain doubles, so the gain-4 gain at that crossing was
+       expected near its 1 % limit.
+     - medium
+     - Not mended yet. The gain-4 gain at ff_hot_low is 3.9598 against 3.96 (``make
+       crossings``, stage4, extracted core), listed in signoff/pending. Three attempts on the
+       bias current (G1 and the crossings note) show that more current lowers this gain and
+       less current loses the gain-4 settling at ss_cold. The fix left is a lower vdsat in the
+       OTA's PMOS loads and cascodes, which needs the drawn OTA redrawn.
+     - the gain-4 gain and settling at the nine crossings (``make crossings``, the crossings
+       note), and gain4 and settling_gain4 at every corner in CI.

@@ -309,3 +309,28 @@ def test_mode_without_ready_fails():
     table["v(ready)"] = np.zeros_like(table["time"])
     with pytest.raises(MeasureError):
         mode_figures(table, VDDD)
+
+
+def test_gain_flags_follow_gain4_out_while_ready():
+    table = synthetic_mode((0, 0, 0, 1, 1, 1, 0, 0, 0))
+    assert gain_flags(table, VDDD) == [False, False, False, True, True, True, False, False, False]
+    table["v(gain4_out)"] = VDDD - table["v(gain4_out)"]
+    assert gain_flags(table, VDDD) == [True, True, True, False, False, False, True, True, True]
+
+
+def test_gain_flags_without_ready_fails():
+    table = synthetic_mode()
+    table["v(ready)"] = np.zeros_like(table["time"])
+    with pytest.raises(MeasureError):
+        gain_flags(table, VDDD)
+
+
+def test_post_prints_figures_and_refuses_a_missing_table(tmp_path, monkeypatch, capsys):
+    from measure import post
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.delenv("SIGNOFF_VDDD", raising=False)
+    assert post("test_post", "missing.dat", ["v(outp)"], lambda table, vddd: {"x": 1.0}) == 1
+    (tmp_path / "run.dat").write_text("time v(outp)\n0 0.6\n1e-9 0.7\n")
+    assert post("test_post", "run.dat", ["v(outp)"], lambda table, vddd: {"top_v": float(table["v(outp)"][-1])}) == 0
+    assert "top_v = 0.7" in capsys.readouterr().out

@@ -25,7 +25,7 @@ In phase 1 the OTA inputs are pulled to vss, the outputs are reset to vcm, and t
 
 ## Results
 
-Figures from `signoff run signoff/sagwake.toml` at the three corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C, wcs passives) and ff_hot (1.32 V, 85 C, bcs passives), run on the commit that added gain 4. Every figure is from the extracted core (sagwake_ota and sagwake_cmfb, capacitance only) with the bias, switches, capacitor array, phase drivers and sequencer from their schematics, except the model's rows, which compare the real-number model with that stage. The frozen amplify-phase figures (OTA gain, phase margins, boost loop, noise) take their operating point from a transient of the clocked stage in the same deck. Each gain-4 figure (column "4") is a row of the project's own with the limit of its gain-2 row, the gain scaled. A blank gain-4 cell is a figure that does not depend on the setting or was not run at gain 4.
+Figures from `signoff run signoff/sagwake.toml` at the three corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C, wcs passives) and ff_hot (1.32 V, 85 C, bcs passives), as `.ci/run` runs it on a clean clone of the gain-4 change (the same figures came from a local run of that tree). Every figure is from the extracted core (sagwake_ota and sagwake_cmfb, capacitance only) with the bias, switches, capacitor array, phase drivers and sequencer from their schematics, except the model's rows, which compare the real-number model with that stage. The frozen amplify-phase figures (OTA gain, phase margins, boost loop, noise) take their operating point from a transient of the clocked stage in the same deck. Each gain-4 figure (column "4") is a row of the project's own with the limit of its gain-2 row, the gain scaled. A blank gain-4 cell is a figure that does not depend on the setting or was not run at gain 4.
 
 | Row | Limit | tt, 2 | tt, 4 | ss_cold, 2 | ss_cold, 4 | ff_hot, 2 | ff_hot, 4 |
 | --- | --- | --- | --- | --- | --- | --- | --- |
