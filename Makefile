@@ -11,7 +11,7 @@ CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all venv netlists seq layout rules pictures plots flow stage unit check test frozen-without-dc ota-op crossings linearity model-speed clean
+.PHONY: all venv netlists seq layout rules pictures plots flow stage unit check test frozen-without-dc ota-op crossings linearity model-speed supply-step-spread clean
 
 all: venv netlists seq layout
 
@@ -62,7 +62,7 @@ pictures: layout venv
 
 # Datasheet curves at tt, committed. The run's verdict is left to make check, and the script refuses
 # missing or partial data.
-PLOT_RUN := signoff sim signoff/sagwake.toml stage stage4 loop noise noise4 --corner tt -j 2
+PLOT_RUN := signoff sim signoff/sagwake.toml stage stage4 loop noise noise4 psrr psrr4 --corner tt -j 2
 plots: all
 	-$(PLOT_RUN) --out $(BUILD)/signoff/plots
 	$(PYTHON) scripts/datasheet_plots.py $(BUILD)/signoff/plots/spec --view extracted --run "$(PLOT_RUN)"
@@ -114,6 +114,10 @@ crossings: all
 # model bench's points on transistors, at every corner
 linearity: all
 	signoff sim signoff/sagwake.toml linearity --corner tt,ss_cold,ff_hot -j 3 --out $(BUILD)/linearity
+
+# Record outside CI: the supply-step testbench on 30 mismatch samples at tt, for the CMFB note
+supply-step-spread: all
+	signoff sim records/sagwake_supply_spread.toml supply_step --corner tt --samples 30 -j 4 --out $(BUILD)/supply_step_spread
 
 # Record outside CI: the model's run time over 1 ms of conversions, in Icarus and in Verilator
 model-speed: venv

@@ -1,4 +1,4 @@
-* Frozen amplify-phase fixture for the ota_ac, loop, noise and boost_loop testbenches.
+* Frozen amplify-phase fixture for the ota_ac, loop, noise, psrr and boost_loop testbenches.
 * Copy a is the real stage, clocked, whose transient gives the operating point. Copy b is the
 * same stage held in phase 2 and built from its leaf cells, so that the OTA outputs can take
 * the loop probes, and the deck that includes it places copy b's OTA (xota_b). Copy b's
@@ -18,7 +18,9 @@
 * SUPPLIES AND REFERENCE OF COPY B
 * copies of copy a's sources, at gain 0 until the transient is over
 edda vdda_src 0 a_vdda_src 0 0
-rdda vdda_src vdda 0.5
+* supply ripple, raised by the psrr testbenches only
+vripple vdda_src vdda_ripple dc 0 ac 0
+rdda vdda_ripple vdda 0.5
 eddd vddd_src 0 a_vddd_src 0 0
 rddd vddd_src vddd 0.5
 ecm vcm_src 0 a_vcm_src 0 0

@@ -98,6 +98,22 @@ def overshoot(time, signal, start, end):
     return max(0.0, float(np.max(np.sign(step) * (signal[window] - final))) / abs(step))
 
 
+def output_signals(table):
+    """Differential output, output common mode against vcm and differential input."""
+    differential = table["v(outp)"] - table["v(outn)"]
+    common = (table["v(outp)"] + table["v(outn)"]) / 2 - table["v(vcm)"]
+    input_difference = table["v(inp)"] - table["v(inn)"]
+    return differential, common, input_difference
+
+
+def phase_edges(table, half):
+    """Falling edges of phi1, rising and falling edges of phi2."""
+    time = table["time"]
+    return (crossings(time, table["v(phi1)"], half, "fall"),
+            crossings(time, table["v(phi2)"], half, "rise"),
+            crossings(time, table["v(phi2)"], half, "fall"))
+
+
 def stage_figures(table, vddd, reference_phases=2, tolerance=1e-3):
     """Figures of the stage testbench.
 
@@ -108,12 +124,8 @@ def stage_figures(table, vddd, reference_phases=2, tolerance=1e-3):
     """
     time = table["time"]
     half = vddd / 2
-    differential = table["v(outp)"] - table["v(outn)"]
-    common = (table["v(outp)"] + table["v(outn)"]) / 2 - table["v(vcm)"]
-    input_difference = table["v(inp)"] - table["v(inn)"]
-    phi1_fall = crossings(time, table["v(phi1)"], half, "fall")
-    phi2_rise = crossings(time, table["v(phi2)"], half, "rise")
-    phi2_fall = crossings(time, table["v(phi2)"], half, "fall")
+    differential, common, input_difference = output_signals(table)
+    phi1_fall, phi2_rise, phi2_fall = phase_edges(table, half)
     en_rise = crossings(time, table["v(en)"], half, "rise")
     ready_rise = crossings(time, table["v(ready)"], half, "rise")
     if en_rise.size == 0:
@@ -208,13 +220,9 @@ def mode_figures(table, vddd, window=1e-9, gains=(2.0, 4.0)):
     """
     time = table["time"]
     half = vddd / 2
-    differential = table["v(outp)"] - table["v(outn)"]
-    common = (table["v(outp)"] + table["v(outn)"]) / 2 - table["v(vcm)"]
-    input_difference = table["v(inp)"] - table["v(inn)"]
+    differential, common, input_difference = output_signals(table)
     phi1_rise = crossings(time, table["v(phi1)"], half, "rise")
-    phi1_fall = crossings(time, table["v(phi1)"], half, "fall")
-    phi2_rise = crossings(time, table["v(phi2)"], half, "rise")
-    phi2_fall = crossings(time, table["v(phi2)"], half, "fall")
+    phi1_fall, phi2_rise, phi2_fall = phase_edges(table, half)
     ready_rise = crossings(time, table["v(ready)"], half, "rise")
     gain4_edges = np.concatenate([crossings(time, table["v(gain4)"], half, edge) for edge in ("rise", "fall")])
     if ready_rise.size == 0:
@@ -271,3 +279,70 @@ def post(name, data, columns, figures_of):
     for figure, value in figures.items():
         print(f"{figure} = {value:.6g}")
     return 0
+
+
+def supply_step_figures(table, vddd, step=0.05):
+    """Figures of the supply-step testbench.
+
+    The supply steps up by step and later back down. Its edges are found where v(vdda) crosses
+    half a step above its level when ready rose. Every output after ready is taken at a phi2
+    falling edge with the sign of the input sampled for it. Each output after a step is compared
+    with the last output before the first step that had the same input sign, and its common mode
+    with the reference. vcmfb and vbn are given against their values at that last output.
+    """
+    time = table["time"]
+    half = vddd / 2
+    differential, common, input_difference = output_signals(table)
+    supply = table["v(vdda)"]
+    phi1_fall, phi2_rise, phi2_fall = phase_edges(table, half)
+    ready_rise = crossings(time, table["v(ready)"], half, "rise")
+    if ready_rise.size == 0:
+        raise MeasureError("ready never rises")
+    ready = float(ready_rise[0])
+    base = value_at(time, supply, ready)
+    up = crossings(time, supply, base + step / 2, "rise")
+    down = crossings(time, supply, base + step / 2, "fall")
+    if up.size != 1 or down.size != 1 or not ready < up[0] < down[0]:
+        raise MeasureError(f"the supply does not step up once and back once after ready "
+                           f"({up.size} rising and {down.size} falling crossings)")
+    step_up, step_down = float(up[0]), float(down[0])
+    stepped = value_at(time, supply, (step_up + step_down) / 2) - base
+    if abs(stepped - step) > 0.2 * step:
+        raise MeasureError(f"the supply stepped by {stepped * 1e3:.1f} mV, not {step * 1e3:.1f} mV")
+
+    outputs = []
+    for end in phi2_fall[phi2_fall > ready]:
+        start = last_before(phi2_rise, end)
+        sampled = value_at(time, input_difference, last_before(phi1_fall, start))
+        if sampled == 0:
+            raise MeasureError(f"the input sampled for the output at {end:.4g} s is zero")
+        outputs.append((end, np.sign(sampled), value_at(time, differential, end),
+                        value_at(time, common, end)))
+    before = [output for output in outputs if output[0] < step_up]
+    if not before:
+        raise MeasureError("no output between ready and the first step")
+    references = {}
+    for _, sign, value, _ in before:
+        references[sign] = value
+    if len(references) < 2:
+        raise MeasureError("the outputs before the first step do not have both input signs")
+    last = before[-1][0]
+    vcmfb_before = value_at(time, table["v(xdut.vcmfb)"], last)
+    vbn_before = value_at(time, table["v(xdut.xstage.vbn)"], last)
+
+    figures = {}
+    worst_cm, worst_differential = [], []
+    for name, begin, finish in (("up", step_up, step_down), ("down", step_down, time[-1])):
+        after = [output for output in outputs if begin < output[0] <= finish]
+        if not after:
+            raise MeasureError(f"no output after the step {name}")
+        for number, (end, sign, value, cm) in enumerate(after, start=1):
+            error = abs(value - references[sign]) / abs(references[sign]) * 100
+            worst_cm.append(abs(cm) * 1e3)
+            worst_differential.append(error)
+            figures[f"cm_{name}{number}_mv"] = cm * 1e3
+            figures[f"diff_{name}{number}_pct"] = error
+            figures[f"vcmfb_{name}{number}_mv"] = (value_at(time, table["v(xdut.vcmfb)"], end) - vcmfb_before) * 1e3
+            figures[f"vbn_{name}{number}_mv"] = (value_at(time, table["v(xdut.xstage.vbn)"], end) - vbn_before) * 1e3
+    return {"supply_cm_mv": max(worst_cm), "supply_diff_pct": max(worst_differential),
+            "outputs_before": len(before), **figures}

@@ -4,7 +4,13 @@
 * Supply lines of 0.5 ohm with their decoupling, ramped up from 0 V over 10 ns. Every transient
 * starts there (uic), because the powered-down stage has nodes that reach the rest only through
 * capacitors, and its operating point does not converge at every corner.
-vdda vdda_src 0 pwl(0 0 10n {vdd})
+vdda vdda_ramp 0 pwl(0 0 10n {vdd})
+* The supply-step testbenches set supply_step after including this file (the last .param wins):
+* the supply steps by supply_step in 10 ns at step_up and back in 10 ns at step_down. The other
+* testbenches leave the step at 0.
+.param supply_step=0 step_up=1 step_down=2
+vstep vdda_src vdda_ramp pwl(0 0 {step_up} 0 {step_up+10n} {supply_step} {step_down} {supply_step}
++ {step_down+10n} 0)
 rdda vdda_src vdda 0.5
 cdda vdda 0 100p
 vddd vddd_src 0 pwl(0 0 10n {vddd})

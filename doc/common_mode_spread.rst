@@ -119,3 +119,93 @@ core the gain had a mean of 3.9837 and a sigma of 0.0016 (3.9790 to 3.9884 at th
 against 3.96 to 4.04), and both common-mode figures matched those of gain 2 to within 0.02 mV,
 since the common mode does not depend on the setting. The kit's cap_cmim model carries no
 mismatch in these runs, so the gain spread is that of the OTA's gain alone.
+
+Common mode under disturbance
+-----------------------------
+
+Between refreshes Cc, Cs and the sink gates on vcmfb form a divider, so any change of the
+vcmfb that balances the OTA reaches the output common mode about four times over, and the
+refresh works it off at about 30 % a period. Two figures show it: the first output's spread
+above, and the supply-step testbench (the CMFB note), where a 50 mV step of vdda moved the
+bias and with it the balanced vcmfb by 1.8 mV, and the next output's common mode by 7.8 mV at
+tt. Our goals were 7.5 mV at three sigma for the first output and 5 mV for the supply step,
+with the settling margins at both gains kept and no more supply current at tt.
+
+Attempts 1 to 4 start from the design of the gain-4 issue and attempts 5 to 7 from attempt 4,
+each with its figure, its run and its cost. Settling is that of gain 4 at ss_cold, the row with the least margin (147.7 ns against
+150 on the extracted core). The schematic runs of the first output used ``signoff sim
+signoff/sagwake.toml wake_spread --corner tt --samples 30 --schematic`` on a copy of the
+project holding the variant, and the settling ``signoff sim signoff/sagwake.toml stage4
+--corner ss_cold --schematic``. The supply-step figures come from ``signoff sim
+signoff/sagwake.toml supply_step --corner tt``, on the extracted core unless marked, on such a
+copy, and the kept design's from ``signoff run signoff/sagwake.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - First output, sigma and 3 sigma (mV)
+     - Supply step, next output (mV, tt)
+     - Cost
+   * - 0
+     - As the gain-4 issue left it
+     - 4.21, 12.9 (extracted)
+     - 7.8 (extracted)
+     - 
+   * - 1
+     - Cc and Cs at 11 and 8 um (about 1.5 times)
+     - not run on this bias
+     - 6.3, against 8.4 on the schematics
+     - settling 142.4 to 150.5 ns on the schematics, a miss
+   * - 2
+     - Cc and Cs at 12.7 and 9.2 um (about 2 times)
+     - 8.8 on the schematics, from design review case M1
+     - 5.2 on the schematics, from design review case M1
+     - settling 142.4 to 158.5 ns on the schematics
+   * - 3
+     - The bias's mirror under a cascode on vbnc, all three units of 5/6 um (the bias note)
+     - not run
+     - 1.1 (extracted)
+     - bias_start 511 ns at ss_cold against 400, rejected
+   * - 4
+     - One of the three mirror units under the cascode (kept)
+     - 4.18, 12.8 (extracted)
+     - 3.5 (extracted)
+     - settling 142.6 ns, bias_start 310 ns at ss_cold, supply 232.9 uA at tt
+   * - 5
+     - Attempt 4 with Cc and Cs at 10 and 7.3 um (about 1.25 times)
+     - 3.45, 10.6 on the schematics, against 3.92, 12.2 for attempt 4
+     - not run
+     - settling 137.5 to 141.4 ns on the schematics
+   * - 6
+     - Attempt 4 with Cc and Cs at 11 and 8 um
+     - 3.11, 9.5 on the schematics
+     - not run
+     - settling 137.5 to 145.5 ns on the schematics, about 150 ns extracted
+   * - 7
+     - Attempt 4 with the bias replica sink at four times the area (8 units of 14/2.8 um)
+     - not run
+     - not run
+     - vcmfb - vbn at balance 36.5, 41.7 and 31.0 mV at tt, ss_cold and ff_hot (cm_loop,
+       schematics), against -0.01 to -0.05 mV, rejected
+
+The supply step is mended at its cause. The bias followed the supply through the drain of its
+mirror's output units, and with one of three units under a cascode it follows it half as much
+(bias_psr in the bias note), so the balanced vcmfb moves by 0.9 mV instead of 1.8 mV. The
+supply-step rows hold at 3.3 to 4.6 mV at every corner and both gains (``signoff run
+signoff/sagwake.toml``), within the goal of 5 mV. The bias also carries a little more current at
+ss_cold, so the gain-4 settling there improved from 147.7 to 142.6 ns. The offset and noise
+with the kept bias are in the README (offset sigma 1.73 mV, noise 277 uV at tt).
+
+The first output's spread is not mended, and its goal stays open in signoff/pending. It is set
+by the replica's mismatch against the OTA (the replica's eight sink units carry most of it)
+times the divider. The replica's area can only grow with its current, since a larger unit at
+the same W/L balances 31 to 42 mV away (attempt 7), and the supply current may not rise. More
+Cc and Cs shrink the divider but load the outputs: attempt 5 spends 4 ns of the 5 ns that
+attempt 4 won at ss_cold for 10.6 mV, and attempt 6 would miss the settling row. We keep the
+won margin for the leaf cells' parasitics in the next issue, and the first output stays at
+12.8 mV at three sigma against its 15 mV row. A precharge that ends with vcmfb at its balanced
+value needs a source at that value while the outputs are held at vcm, which here is the
+replica itself, and the refresh cannot work off the error before the first output inside the
+2 us wake-up.

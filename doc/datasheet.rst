@@ -15,7 +15,7 @@ The published switched-capacitor CMFB of Senderowicz et al. (IEEE Journal of Sol
 
 - Headroom. At 1.08 V a PMOS pair at an input common mode of half the supply leaves no room for its tail source. The OTA inputs are therefore reset to vss and stay near ground in phase 2, and vcmfb drives the NMOS sinks of the folding nodes rather than the tail. V_ref is vbn from a replica sink in the bias whose drain sits at the folding-node voltage, so at balance vcmfb sits within a few mV of vbn and the output common mode within a fraction of a mV of vcm.
 - Capacitors. Cc (123 fF) and the refresh capacitor Cs (64 fF) are cap_cmim, not MOS or ideal capacitors. One plate of each sits at vbn or vcmfb, about 0.25 V, where a MOS capacitor is below threshold and its capacitance falls and varies with the voltage. The MIM capacitors are linear at every corner, and the two sides are placed symmetrically about the CMFB cell's centre line.
-- Initialisation at wake-up. After power-down Cc holds no charge, and the published loop refreshes it by a quarter of the error per period, which takes about 16 periods to reach 1 %. While pre is high the CMFB's precharge switch holds vcmfb at vbn and phase 1 is held, so Cc and Cs are charged to vcm - vbn before the first amplify phase. The first output's common mode is within 0.57 mV of vcm at every corner.
+- Initialisation at wake-up. After power-down Cc holds no charge, and the published loop refreshes it by a quarter of the error per period, which takes about 16 periods to reach 1 %. While pre is high the CMFB's precharge switch holds vcmfb at vbn and phase 1 is held, so Cc and Cs are charged to vcm - vbn before the first amplify phase. The first output's common mode is within 0.58 mV of vcm at every corner.
 
 Ports
 -----
@@ -75,7 +75,7 @@ en powers the bias and the OTA through pwr_en and raises pre, which precharges t
      - Event
    * - 0
      - pwr_en and pre rise, the bias starts, the CMFB capacitors are precharged
-   * - 179 to 225 ns
+   * - 273 to 310 ns
      - Bias within 1 % (bias_start at the three corners, CI)
    * - 500 to 1000 ns
      - pre falls at the second phi1 rising edge, first sampling phase
@@ -118,19 +118,19 @@ Every gain-4 figure below is a row of the project's own in ``signoff run signoff
      - ff_hot
    * - Stage gain
      - 3.96 to 4.04
-     - 3.9837
-     - 3.9849
-     - 3.9757
+     - 3.9846
+     - 3.9864
+     - 3.9768
    * - Settling to 0.1 %, 0.5 V differential step (ns)
      - at most 150
-     - 117.2
-     - 147.7
-     - 106.5
+     - 118.6
+     - 142.6
+     - 109.7
    * - Overshoot past the final value, share of the step (%)
      - at most 1
      - 0
      - 0
-     - 0.00004
+     - 0.00001
    * - Enable to ready, worst wake-up (ns)
      - at most 2000
      - 1220
@@ -138,29 +138,39 @@ Every gain-4 figure below is a row of the project's own in ``signoff run signoff
      - 1220
    * - First output against its final value (%)
      - at most 0.1
-     - 0.00018
-     - 0.00013
-     - 0.00002
+     - 0.00019
+     - 0.00017
+     - 0.00001
    * - Common mode of the first output, worst wake-up (mV)
      - at most 15
-     - 0.57
-     - 0.02
-     - 0.46
+     - 0.58
+     - 0.18
+     - 0.39
    * - Output common mode against vcm (mV)
      - at most 15
-     - 0.57
-     - 0.42
-     - 0.46
+     - 0.58
+     - 0.38
+     - 0.39
    * - Analog supply current, running (uA)
      - at most 300 at tt
-     - 236
+     - 233
      -
      -
    * - Input-referred offset sigma, 30 samples (mV)
      - at most 3 at tt
-     - 1.73
+     - 1.72
      -
      -
+   * - Output common mode after a 50 mV, 10 ns step of vdda, worst output (mV)
+     - at most 15
+     - 3.57
+     - 3.32
+     - 4.57
+   * - Differential output after a supply step, against before it (%)
+     - at most 0.1
+     - 0.027
+     - 0.030
+     - 0.036
    * - Differential loop phase margin (deg)
      - at least 60
      - 88.3
@@ -169,18 +179,18 @@ Every gain-4 figure below is a row of the project's own in ``signoff run signoff
    * - Common-mode loop phase margin (deg)
      - at least 45
      - 85.6
-     - 79.3
+     - 79.1
      - 86.2
    * - Differential loop crossover (MHz)
      -
-     - 9.3
-     - 7.8
-     - 10.2
+     - 9.2
+     - 8.1
+     - 9.9
    * - Model against transistors, settled output (mV)
      - at most 3
-     - 0.346
-     - 0.277
-     - 0.680
+     - 0.343
+     - 0.275
+     - 0.671
 
 The output noise from .noise on the frozen amplify phase at tt (extracted core) is 277 uV rms at gain 2 and 426 uV rms at gain 4 (``signoff sim signoff/sagwake.toml noise noise4 --corner tt``), or 138 and 107 uV referred to the input. The closed-loop bandwidth halves at gain 4 while the noise gain 1/beta doubles, so the output noise grows by about the square root of 2 and the input-referred noise falls. The settling curve at both gains is in the Curves section.
 
@@ -200,15 +210,15 @@ Every figure gives its source: extracted (the drawn OTA and CMFB extracted with 
      - Source, run
    * - OTA DC gain (dB)
      - at least 55 (stretch 60)
-     - 63.6
-     - 63.9
-     - 61.0
+     - 64.1
+     - 64.9
+     - 61.5
      - extracted, CI
    * - OTA unity-gain frequency, stage load (MHz)
      -
-     - 41.5
-     - 33.2
-     - 47.2
+     - 41.0
+     - 34.5
+     - 45.8
      - extracted, CI
    * - Differential loop phase margin (deg)
      - at least 60
@@ -219,32 +229,32 @@ Every figure gives its source: extracted (the drawn OTA and CMFB extracted with 
    * - Common-mode loop phase margin (deg)
      - at least 45
      - 86.0
-     - 80.2
+     - 80.0
      - 86.5
      - extracted, CI
    * - Boost loop phase margin (deg)
      - at least 60
      - 79.7
-     - 79.9
-     - 79.1
+     - 79.8
+     - 79.2
      - extracted, CI
    * - Stage gain
      - 1.98 to 2.02
-     - 1.9959
-     - 1.9962
-     - 1.9935
+     - 1.9961
+     - 1.9966
+     - 1.9937
      - extracted, CI
    * - Settling to 0.1 %, 0.5 V differential step (ns)
      - at most 150
-     - 65.7
-     - 87.1
-     - 58.2
+     - 66.5
+     - 83.9
+     - 60.1
      - extracted, CI
    * - Overshoot past the final value, share of the step (%)
      - at most 1 (own row)
      - 0
      - 0
-     - 0.0003
+     - 0.0002
      - extracted, CI
    * - Enable to ready, worst wake-up (ns)
      - at most 2000
@@ -255,18 +265,18 @@ Every figure gives its source: extracted (the drawn OTA and CMFB extracted with 
    * - First output against its final value (%)
      - at most 0.1
      - 0.00012
-     - 0.00005
-     - 0.00011
+     - 0.00009
+     - 0.00010
      - extracted, CI
    * - Output common mode against vcm (mV)
      - at most 15
-     - 0.57
-     - 0.44
-     - 0.46
+     - 0.58
+     - 0.40
+     - 0.39
      - extracted, CI
    * - Analog supply current, running (uA)
      - at most 300 at tt
-     - 236
+     - 233
      -
      -
      - extracted, CI
@@ -274,7 +284,7 @@ Every figure gives its source: extracted (the drawn OTA and CMFB extracted with 
      - at most 500 at ff_hot
      -
      -
-     - 85
+     - 72
      - extracted, CI
    * - Input-referred offset sigma, 30 samples (mV)
      - at most 3 at tt
@@ -288,37 +298,94 @@ Every figure gives its source: extracted (the drawn OTA and CMFB extracted with 
      -
      -
      - extracted, estimate from .noise, CI
+   * - Output common mode after a 50 mV, 10 ns step of vdda, worst output (mV)
+     - at most 15 (own row)
+     - 3.55
+     - 3.32
+     - 4.55
+     - extracted, CI
+   * - Differential output after a supply step, against before it (%)
+     - at most 0.1 (own row)
+     - 0.014
+     - 0.015
+     - 0.020
+     - extracted, CI
    * - Bias within 1 % after enable (ns)
      - at most 400
-     - 196
-     - 225
-     - 179
+     - 284
+     - 310
+     - 273
      - extracted core in the load, CI
    * - Model against transistors, settled output (mV)
      - at most 3
-     - 0.181
-     - 0.151
-     - 0.450
+     - 0.179
+     - 0.148
+     - 0.449
      - model and extracted, CI
    * - Gain error (%)
      -
-     - -0.201
-     - -0.185
-     - -0.317
+     - -0.191
+     - -0.167
+     - -0.304
      - extracted, ``make linearity``
    * - Integral nonlinearity, full scale (%)
      -
      - 0.0030
-     - 0.0028
-     - 0.0075
+     - 0.0027
+     - 0.0076
      - extracted, ``make linearity``
 
 The model and the linearity record are described in the model note, the mismatch spread of the common mode and gain in the common-mode spread note, and the ranges' crossings in the crossings note. The OTA note has the operating point of every OTA device.
 
+Supply rejection
+----------------
+
+The common-mode supply rejection is the ratio of a small signal on vdda to the change it gives in the output common mode, (outp + outn)/2. It comes from .ac on the frozen amplify phase at both gains, extracted core (``signoff sim signoff/sagwake.toml psrr psrr4 --corner tt,ss_cold,ff_hot -j 2``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Common-mode supply rejection (dB)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Gain 2, 10 kHz
+     - 22.9
+     - 22.7
+     - 21.1
+   * - Gain 2, 100 kHz
+     - 22.9
+     - 22.7
+     - 21.1
+   * - Gain 2, 1 MHz
+     - 22.6
+     - 22.5
+     - 20.8
+   * - Gain 4, 10 kHz
+     - 22.9
+     - 22.7
+     - 21.1
+   * - Gain 4, 100 kHz
+     - 22.9
+     - 22.7
+     - 21.1
+   * - Gain 4, 1 MHz
+     - 22.6
+     - 22.5
+     - 20.8
+
+The rejection is flat from 1 kHz to about 1 MHz, is lowest near 10 MHz (19.9 dB at tt) and rises again past the common-mode loop's crossover (19 MHz at tt and gain 2, ``signoff sim signoff/sagwake.toml loop --corner tt``). Within the loop's bandwidth the loop moves vcmfb so that the sinks stay balanced against the PMOS sources as the bias follows the supply. vcmfb is coupled to the outputs only through Cc and Cs, against the sink gate capacitance, so the output common mode moves by several times that change of vcmfb, and the loop gain does not reduce it. The bias's mirror was changed to follow the supply half as much (the bias note), which raised the rejection at 10 kHz from 16.0, 16.5 and 13.8 dB at tt, ss_cold and ff_hot (the same command on the earlier bias) to the figures above. The gain setting changes only the differential connections of the network, so both gains give the same figure. The testbench has no mismatch and gives no differential figure.
+
+The .ac on the frozen amplify phase leaves out the refresh and the sampling, so the figure is that of the continuous path (the OTA, the bias and the CMFB capacitors held in phase 2). The sampled outputs under a supply step, with the refresh and the sampling in place, are given by the supply-step testbench in the CMFB note. A 50 mV step of vdda in 10 ns moves the next output's common mode by 3.3 to 4.6 mV at every corner and both gains, and the refresh works it off by about 30 % a period (``signoff run signoff/sagwake.toml``, extracted core). The differential output stays within 0.04 % of its value before the step.
+
+.. figure:: datasheet_psrr.png
+
+   Common-mode supply rejection in the amplify phase at both gains, tt (``make plots``).
+
 Curves
 ------
 
-The curves are made by ``make plots`` (scripts/datasheet_plots.py) from the data of ``signoff sim signoff/sagwake.toml stage stage4 loop noise noise4 --corner tt -j 2``, extracted core, and each picture names that run.
+The curves are made by ``make plots`` (scripts/datasheet_plots.py) from the data of ``signoff sim signoff/sagwake.toml stage stage4 loop noise noise4 psrr psrr4 --corner tt -j 2``, extracted core, and each picture names that run.
 
 .. figure:: datasheet_wakeup.png
 

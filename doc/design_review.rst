@@ -9,7 +9,7 @@ first review, S1 and S2 the cases of the second reading, P1 to P5 the cases foun
 first landing, and B1 onwards those of the review of the regulated-cascode OTA, which worked
 concrete cases through the specification and the circuit as built. G1 to G6 are cases of
 the review of the work past the specification (margins at the slow corner, the second gain
-setting, the remaining leaf cells), L1 and L2 those of the review of the last landing, and M2 a case of the review of the common mode under disturbance that the gain-4 crossings bear on.
+setting, the remaining leaf cells), L1 and L2 those of the review of the last landing, and M1 and M2 the cases of the review of the common mode under disturbance.
 
 .. list-table::
    :header-rows: 1
@@ -311,13 +311,37 @@ setting, the remaining leaf cells), L1 and L2 those of the review of the last la
      - The operating point is taken on the extracted OTA at the three corners and at three
        output points, with every device's vds, vdsat and the smallest margin.
      - ``make ota-op``, whose tables are in the OTA note.
+   * - M1
+     - Between refreshes the CMFB capacitors and the sink gates on vcmfb (about 3 pF of gate
+       area) form a divider, so a change of the vcmfb that balances the OTA reaches the output
+       common mode about four times over, and the refresh works it off at about 30 % a period.
+       A 50 mV, 10 ns step of vdda moved vdda - vbp by 2.4 mV, the balanced vcmfb by 1.8 mV and
+       the output common mode by 7.8 mV at the next output (tt). The first output's common mode
+       spread to 12.9 mV at 3 sigma of 30 samples against 15.
+     - medium
+     - The bias's supply sensitivity was the larger lever. One of M3's three units now sits
+       under an NMOS cascode on vbnc and the mirror is at L 4 um, which halves how far vdda -
+       vbp follows the supply (the bias note). The supply step then moves the output common
+       mode by 3.3 to 4.6 mV at every corner and gain, against the goal of 5 mV, and the
+       gain-4 settling at ss_cold improves from 147.7 to 142.6 ns, since the new bias carries
+       a little more current at the slow corner. The first output's spread is set by the
+       replica's mismatch times the divider and stays at 12.8 mV, against the goal of 7.5 mV.
+       Larger Cc and Cs reduced it to 10.6 and 9.5 mV on the schematics at a cost of 4 and
+       8 ns of gain-4 settling at ss_cold, and a larger replica unit shifted the balance by
+       31 to 42 mV. These attempts are recorded in the common-mode spread note. The goal
+       stays open in signoff/pending.
+     - supply_step_cm and supply_step_differential at every corner at both gains in CI, the
+       supply-step figures before and after in the CMFB note, ``make supply-step-spread``
+       (30 samples at tt), the common-mode supply rejection in the datasheet, and
+       wake_first_cm_spread on 30 samples in CI.
    * - M2
      - At ff, 85 C and 1.08 V the gain-2 stage gain is 1.9894, 0.5 % low, and at gain 4 the
        error from the OTA's finite gain doubles, so the gain-4 gain at that crossing was
        expected near its 1 % limit.
      - medium
-     - Not mended yet. The gain-4 gain at ff_hot_low is 3.9598 against 3.96 (``make
-       crossings``, stage4, extracted core), listed in signoff/pending. Three attempts on the
+     - Not mended yet. The gain-4 gain at ff_hot_low is 3.9561 against 3.96 (``make
+       crossings``, stage4, extracted core), listed in signoff/pending. It was 3.9598 before
+       the bias change of M1, which keeps the current up as the supply falls. Three attempts on the
        bias current (G1 and the crossings note) show that more current lowers this gain and
        less current loses the gain-4 settling at ss_cold. The fix left is a lower vdsat in the
        OTA's PMOS loads and cascodes, which needs the drawn OTA redrawn.

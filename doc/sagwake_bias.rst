@@ -4,7 +4,7 @@ sagwake_bias
 Design
 ------
 
-The bias is a PMOS beta multiplier on rppd. M1 is a diode of three vbp units and M2 has four units, with R1 in its source and its own well tied to that source. The NMOS mirror M3 and M4 is three units against one, so M1 carries three times the current of M2 and the current density in M2 is a quarter of that in M1. At 5 uA per vbp unit the kit's lv PMOS runs in weak to moderate inversion, so the M2 branch current (Iu) follows roughly n kT/q ln(4)/R1 and the gm of a device in the same region follows 1/R1.
+The bias is a PMOS beta multiplier on rppd. M1 is a diode of three vbp units and M2 has four units, with R1 in its source and its own well tied to that source. The NMOS mirror (M3 with M3b, against M4) is three units against one, so M1 carries three times the current of M2 and the current density in M2 is a quarter of that in M1. At 5 uA per vbp unit the kit's lv PMOS runs in weak to moderate inversion, so the M2 branch current (Iu) follows roughly n kT/q ln(4)/R1 and the gm of a device in the same region follows 1/R1.
 
 The core draws 4 Iu, of which three quarters go through the diode. The diode's gm sets how fast vbp recovers from the start-up overshoot (see Start-up), so this split recovers about a quarter faster than two equal branches of 2 Iu.
 
@@ -16,6 +16,8 @@ The four outputs are made from that reference:
 - vbn is the gate of a replica sink M14 (eight sink units) under a cascode M13 on vbnc. The sink's gate is taken from the cascode's drain, so the loop sets vbn for exactly the current from M11 and M12 with the sink drain held at the folding-node level.
 
 The vbn branch carries eight units (40 uA at tt), because the replica sink's area sets the spread of the precharge level and with it the first output's common mode (the common-mode spread note). The branch also charges the wake-up load through the CMFB precharge switch while pre is high (vcmfb with every sink gate of the OTA, Cc and Cs). With the earlier OTA (13 sinks of 10/2 um a side) four units read 474 ns at ss_cold in bias_start. The present sinks of 7/1.4 um, about half the gate area a unit, load vbn much less. With sinks of 5/1 um four units started only about 14 ns faster than eight at ss_cold (a scratch copy of bias_start on the schematics). M14 uses the 7/1.4 um finger of the OTA's sinks. In weak inversion the current per um depends on the finger width, so the finger must match the OTA's.
+
+The drain of the NMOS mirror's output sits on vbp, which follows vdda, and the multiplier's current follows that drain voltage. With all three units on vbp, a 50 mV step of vdda raised vdda - vbp by 2.4 mV at tt and every current of the stage by about 2 %, and the CMFB's divider turned that into 7.8 mV of output common mode (the CMFB note). One of the three units (M3) now sits under the NMOS cascode M28 on vbnc, which holds its drain near 0.2 V, and the two others (M3b) stay on vbp. The mirror uses 5/4 um units, which keep Iu at ss_cold and ff_hot where the 5/2 um units had them. The uncascoded units are kept on purpose, because their drain conductance damps the multiplier's recovery from the start-up kick (Design failures).
 
 Every output net has an estimated wire load of 5 to 10 fF (capa.sym).
 
@@ -35,16 +37,19 @@ Sizes
      - PMOS 40/1 um, ng 4
      - K = 4 device at Iu, well on its source
    * - R1
-     - rppd 0.5/42.2 um (21.8 kohm nominal)
+     - rppd 0.5/32 um (16.5 kohm nominal)
      - sets Iu
-   * - M3
-     - NMOS 30/2 um, ng 6
-     - branch mirror, three units
+   * - M3, M28
+     - NMOS 5/4 um; NMOS 20/0.5 um, ng 4
+     - branch mirror, one unit under a cascode on vbnc
+   * - M3b
+     - NMOS 10/4 um, ng 2
+     - branch mirror, two units with their drains on vbp
    * - M4
-     - NMOS 10/2 um, ng 2
+     - NMOS 5/4 um
      - branch mirror diode, one unit
    * - M7
-     - NMOS 10/2 um, ng 2
+     - NMOS 5/4 um
      - vbpc branch sink (Iu)
    * - M6, R3
      - PMOS 10/0.5 um; rppd 0.5/75 um (38.7 kohm nominal)
@@ -124,65 +129,65 @@ The figures below are from the schematics, run with `signoff sim signoff/sagwake
      - ss_cold
      - ff_hot
    * - Iu, source unit (uA)
-     - 5.00
-     - 3.09
-     - 7.48
+     - 4.92
+     - 3.27
+     - 7.12
    * - Iu, sink unit (uA)
-     - 5.07
-     - 3.13
-     - 7.74
+     - 4.99
+     - 3.31
+     - 7.36
    * - bias supply current (uA)
      - 69.8
-     - 43.9
-     - 103.3
+     - 46.9
+     - 100.0
    * - vbp (V)
-     - 0.752
-     - 0.594
-     - 0.920
+     - 0.754
+     - 0.591
+     - 0.925
    * - vbpc (V)
-     - 0.569
-     - 0.466
-     - 0.675
+     - 0.553
+     - 0.441
+     - 0.667
    * - M6 source below vdda (V)
-     - 0.186
-     - 0.130
-     - 0.247
+     - 0.197
+     - 0.147
+     - 0.253
    * - vbnc (V)
-     - 0.489
-     - 0.483
-     - 0.500
+     - 0.486
+     - 0.493
+     - 0.484
    * - vbn (V)
-     - 0.277
-     - 0.326
-     - 0.228
+     - 0.276
+     - 0.328
+     - 0.225
    * - replica sink drain (V)
-     - 0.167
-     - 0.114
-     - 0.190
+     - 0.165
+     - 0.120
+     - 0.185
    * - OTA folding node (V)
-     - 0.167
-     - 0.115
-     - 0.191
+     - 0.164
+     - 0.121
+     - 0.185
    * - OTA input device gm (uS)
-     - 538
-     - 437
-     - 619
+     - 532
+     - 454
+     - 599
 
-The current moves with temperature and rppd as expected for a weak-inversion beta multiplier, while the input pair's gm stays within -19 % and +15 % of its tt value. The OTA's folding node is set by its own boost amplifier and sits within 0.7 mV of the replica's drain, so the sinks copy vbn with a small drain-voltage error.
+The current moves with temperature and rppd as expected for a weak-inversion beta multiplier, while the input pair's gm stays within -15 % and +13 % of its tt value. The OTA's folding node is set by its own boost amplifier and sits within 1 mV of the replica's drain, so the sinks copy vbn with a small drain-voltage error.
 
 Start-up
 --------
 
 The zero-current state has vbp at vdda and vn at vss. M17 injects current into vn while the node kick is low, and M19, a small copy of the vbp source, pulls kick to vdda once the loop conducts. M17 then has no gate drive and the branch carries only leakage. M20 clears kick while the bias is powered down. When the supply ramps with pwr_en already high nothing drives kick, so C1 keeps it near vss against the coupling from M17 and M19.
 
-After a step on pwr_en the start has three parts, described here at ss_cold. M3 pulls vbp down from vdda with three times the kick current (13 uA in M17, 42 uA in M3), and vbp comes within 20 mV of its final value after about 20 ns. The kick stays on until M19 has lifted kick, about 45 ns after enable, and by then M1 carries 3.5 times its final current. The vbp loop then recovers with a single time constant, set by the gate capacitance on vbp (mostly the OTA's sources and M11) against gm1 (1 - 1/(1 + ln 4)) of the diode. It is 29 ns at ss_cold, against 39 ns with two equal branches of 2 Iu, and it sets most of settle_ns. vbpc and vbnc follow the overshoot and recover more slowly, but the probe currents depend on them 20 to 50 times less per mV than on vbp and vbn.
+After a step on pwr_en, M3b pulls vbp down from vdda with twice the kick current, and M3 joins in once vbp has brought vbnc up through M8 and M9. The kick stays on until M19 has lifted kick, and M1 then carries two to three times its final current. The vbp loop recovers from that overshoot with the gate capacitance on vbp (mostly the OTA's sources and M11) against the diode's gm, damped by the drain conductance of M3b, and this recovery sets most of settle_ns (310 ns at ss_cold in bias_start, on the extracted core). vbpc and vbnc follow the overshoot and recover more slowly, but the probe currents depend on them 20 to 50 times less per mV than on vbp and vbn.
 
 Power-down
 ----------
 
-With pwr_en low, M21 and M22 hold vbp and vbpc at vdda, M24 and M25 hold vbnc and vbn at vss, and M23 ties vn to the common NMOS source. Every vdda path then passes two off devices (M2 and M26, M3 or M7 and M5, the source and cascode in the vbnc and vbn branches, M15 and M16 ahead of M17, M18 and M19 ahead of kick).
+With pwr_en low, M21 and M22 hold vbp and vbpc at vdda, M24 and M25 hold vbnc and vbn at vss, and M23 ties vn to the common NMOS source. Every vdda path then passes two off devices (M2 and M26, M3, M3b or M7 and M5, the source and cascode in the vbnc and vbn branches, M15 and M16 ahead of M17, M18 and M19 ahead of kick).
 
-M23 goes to the common source rather than to vss. With vn at vss the common source rises by a few tens of mV on the leakage of M3 and M7, and M4 then conducts backwards into vn at zero gate voltage.
+M23 goes to the common source rather than to vss. With vn at vss the common source rises by a few tens of mV on the leakage of M3, M3b and M7, and M4 then conducts backwards into vn at zero gate voltage.
 
 Verification
 ------------
@@ -203,28 +208,67 @@ settle_ns and ramp_error_pct below are from `signoff run signoff/sagwake.toml`, 
      - ff_hot
    * - settle_ns
      - 400 max
-     - 196
-     - 225
-     - 179
+     - 284
+     - 310
+     - 273
    * - ramp_error_pct
      - 1 max
-     - 0.00002
      - 0
-     - 0.00001
+     - 0
+     - 0
    * - bias power-down current (nA)
      - 
-     - 1.70
-     - 0.070
-     - 54.1
+     - 1.46
+     - 0.069
+     - 43.9
    * - core power-down current (nA)
      - 
      - 0.42
      - 0.003
      - 31.1
 
-The bias and core together draw 85 nA at ff_hot when powered down, against the stage's limit of 500 nA (powerdown_current).
+The bias and core together draw 75 nA at ff_hot when powered down, against the stage's limit of 500 nA (powerdown_current).
 
 With the start-up device disabled (M17's gate tied to vdda), a design-time scratch run that is not kept gave settle_ns = 311 at tt and 1483 at ss_cold, where leakage and the charge left on vn start the loop late, and at ss_cold the ramped copy stayed at zero current (ramp_error_pct = 100). At tt and ff_hot the ramped copy still started from leakage, so the ramp figure alone does not show the start-up branch at those corners. The planted fault kick_cap_to_vdda (the kick capacitor returned to vdda, so the kick node rises with a slow supply) is a related case: bias_ramp then read 100 % at ss_cold and 0 % at tt and ff_hot (bias_start at the three corners on a patched copy, schematics).
+
+Supply sensitivity
+------------------
+
+benches/blocks/bias_psr.sp (bench bias_psr) starts the bias with the wake-up load of bias_start, steps vdda by 50 mV at 3 us and reads vdda - vbp and vbn just before the step and 2 us after it. The figures are from the schematics, with `signoff sim signoff/sagwake.toml bias_psr --schematic --corner tt,ss_cold,ff_hot -j 3`. The earlier bias, with all three mirror units of 5/2 um on vbp and R1 of 42.2 um, was run with the same command on a copy of the project at that bias.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - vdda - vbp (mV)
+     - 446.2
+     - 488.5
+     - 394.7
+   * - change of vdda - vbp for the step (mV)
+     - 1.16
+     - 1.34
+     - 0.99
+   * - change of vbn for the step (mV)
+     - 0.86
+     - 1.00
+     - 0.81
+   * - earlier bias, vdda - vbp (mV)
+     - 447.6
+     - 486.2
+     - 399.2
+   * - earlier bias, change of vdda - vbp (mV)
+     - 2.44
+     - 2.67
+     - 2.18
+   * - earlier bias, change of vbn (mV)
+     - 1.79
+     - 1.97
+     - 1.76
+
+The new bias keeps vdda - vbp at tt within 1.5 mV of the earlier one. It gives 2.3 mV more at ss_cold and 4.5 mV less at ff_hot, so the OTA carries a little more current at the slow corner and a little less at the fast one.
 
 Design failures
 ---------------
@@ -245,4 +289,6 @@ Unless an entry names its command, the figures in this section are from design-t
   - M15 to M17 at 4/0.5 um with the two equal branches gave 216, 249 and 196 ns, and with three units against one 181, 202 and 171 ns. The probe currents then peaked at six times their final value and the supply at 1.8 mA at ff_hot, against 1.0 mA with the present kick and 0.6 mA before.
   - M3, M4 and M7 at 5/1 um units with three units against one: 160, 194 and 141 ns, but Iu rose by 6 % at tt and moved differently over the corners.
 
-  As a stand-in for the extracted wiring, 300 fF on vbp and 150 fF on each of vbpc, vbnc and vbn added 15 to 24 ns (216, 254 and 196 ns), against 19 to 32 ns before. The nine crossings read 167 to 238 ns (ss_hot_low) with `signoff sim crossings/sagwake_crossings.toml bias_start --schematic`, against 200 to 277 ns for the earlier netlist in the same decks, and bias_ramp stayed below 0.0001 % at all of them. With the OTA's sinks later at 7/1.4 um and the OTA and CMFB extracted, bias_start reads 196, 225 and 179 ns at tt, ss_cold and ff_hot (`signoff run signoff/sagwake.toml`).
+  As a stand-in for the extracted wiring, 300 fF on vbp and 150 fF on each of vbpc, vbnc and vbn added 15 to 24 ns (216, 254 and 196 ns), against 19 to 32 ns before. The nine crossings read 167 to 238 ns (ss_hot_low) with `signoff sim crossings/sagwake_crossings.toml bias_start --schematic`, against 200 to 277 ns for the earlier netlist in the same decks, and bias_ramp stayed below 0.0001 % at all of them. With the OTA's sinks later at 7/1.4 um and the OTA and CMFB extracted, bias_start read 196, 225 and 179 ns at tt, ss_cold and ff_hot (`signoff run signoff/sagwake.toml`), before the mirror change of the next entry.
+- The multiplier's current followed the supply through the drain of the mirror's output units on vbp (2.4 mV of vdda - vbp for a 50 mV step at tt). A cascode on all three units with an ideal 0.6 V gate took it to 0.2 mV, and with M2 cascoded as well to 0.1 mV. A cascode on M2 alone gave 2.0 mV. Lengthening the mirror to 10/4 um units without a cascode gave 2.1 mV, but raised Iu at the slow corner against tt. With all three units under a cascode on vbnc and 5/4 um units (R1 27.2 um), the step gave 0.30 mV at every corner and the currents matched the earlier bias at all three corners, but the start-up recovered with a longer time constant and settle_ns rose to 405 ns at ss_cold (with a kick into vbnc, which M3 then needs before it can pull vbp down). Stronger or weaker kicks and a gate from a resistor above M4 in place of vbnc did not bring it below 405 ns, and 5/6 um units took it to 511 ns. With one unit under the cascode and two on vbp it read 302 to 308 ns, and with two under the cascode 344 ns. The design keeps one (1.16 mV for the step, bias_start 310 ns at ss_cold). These were runs of bias_psr and of a scratch copy of bias_start (step copy only) on the schematics of each variant at tt, ss_cold and ff_hot, and the variants are not kept.
+

@@ -152,6 +152,99 @@ The loop gain is -v(return)/v(vcmfb). The same run reads one Cc and one Cs at 1 
 
 The loop testbench, which uses the stage's own network, gives the common-mode phase margin on the extracted core in the README.
 
+Supply step
+-----------
+
+Between refreshes vcmfb sits on a divider, Cc and Cs to the outputs against the sink gates to
+ground. When the supply moves the bias, the vcmfb that balances the OTA moves with it, and the
+charge that the sink gates take comes through Cc and Cs from the outputs, so the output common
+mode moves about four times as far as vcmfb. The refresh then works it off at about 30 % a
+period, and vbn, which follows the same bias, sets where it settles.
+
+The testbenches supply_step and supply_step4 (benches/supply_step.sp and supply_step4.sp on
+benches/supply_step_run.inc) wake the stage once and run conversions at full-scale alternating
+inputs (0.25 V at gain 2 and 0.125 V at gain 4). vdda steps by +50 mV in 10 ns 40 ns into the
+amplify phase that ends at 2990 ns, and back 40 ns into the one that ends at 4490 ns, through
+the 0.5 ohm line and 100 pF of stage_sources.inc. Each output is taken at the falling edge of
+phi2. The post script (benches/supply_step_post.py) compares each output after a step with the
+last output before the first step that had the same input sign, and gives its common mode
+against vcm, and vcmfb and vbn against their values at that last output. Its rows
+(supply_step_cm within 15 mV, supply_step_differential within 0.1 %) take the worst output
+after either step.
+
+The figures below are gain 2. With the kept bias they are from ``signoff run
+signoff/sagwake.toml`` (extracted core). The earlier bias, with all three mirror units on vbp
+(the bias note), was run with ``signoff sim signoff/sagwake.toml supply_step --corner
+tt,ss_cold`` on a copy of the project at that bias, also on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output after the step
+     - tt, earlier bias
+     - tt
+     - ss_cold, earlier bias
+     - ss_cold
+   * - Common mode, first after the step up (mV)
+     - 7.81
+     - 3.55
+     - 7.02
+     - 3.32
+   * - Common mode, second (mV)
+     - 5.43
+     - 2.41
+     - 4.69
+     - 2.14
+   * - Common mode, third (mV)
+     - 3.74
+     - 1.61
+     - 3.08
+     - 1.33
+   * - Common mode, first after the step down (mV)
+     - -5.23
+     - -2.48
+     - -5.37
+     - -2.78
+   * - Common mode, second (mV)
+     - -3.77
+     - -1.81
+     - -3.85
+     - -2.05
+   * - Common mode, third (mV)
+     - -2.73
+     - -1.36
+     - -2.80
+     - -1.55
+   * - vcmfb after the step up (mV)
+     - 1.80
+     - 0.87
+     - 1.99
+     - 1.01
+   * - vbn after the step up (mV)
+     - 1.79
+     - 0.86
+     - 1.97
+     - 1.00
+   * - vcmfb and vbn after the step down (mV)
+     - within 0.01
+     - within 0.01
+     - within 0.01
+     - within 0.01
+
+vcmfb and vbn move together to within 0.02 mV, so the steady common mode does not depend on the
+supply, and every output's error is the divider's transient. At ff_hot the first output after
+the step up reads 4.55 mV, and at gain 4 every figure is within 0.05 mV of gain 2's (3.57, 3.32
+and 4.57 mV at tt, ss_cold and ff_hot), since the common mode does not depend on the setting.
+The differential output stays within 0.014 to 0.020 % of the output before the step at gain 2
+and 0.027 to 0.036 % at gain 4. The step down starts from the third output's remainder, so its
+first output is smaller than the step up's.
+
+On 30 mismatch samples at tt (``make supply-step-spread``, extracted core) the first output
+after the step up lies between -2.4 and 9.0 mV at three sigma about its mean (sigma 1.91 mV),
+the first after the step down between -6.2 and 1.0 mV (sigma 1.20 mV), and the largest
+differential error reaches 0.018 % at mean plus three sigma. Those spreads carry each sample's
+own common-mode offset, which the wake-up spread gives in the common-mode spread note.
+
 Design failures
 ---------------
 

@@ -83,7 +83,7 @@ Every parameter defaults to zero, and the model stops at time zero if one that m
 Parameters
 ----------
 
-The model testbench (``model``, benches/model_bench.py) runs the block testbenches below at its corner, on the same netlists that signoff gives it (the drawn OTA and CMFB extracted, the rest from schematics), and derives the parameters from their figures. It then runs the model in Icarus and the whole stage on transistors with the same clocks, wake-up, input levels and gain4. The values below are from ``signoff sim signoff/sagwake.toml model --corner tt`` with the capacitor split in place, with P1D_DELAY_NS from the phase testbench of that time (2.69 ns with the final phase drivers).
+The model testbench (``model``, benches/model_bench.py) runs the block testbenches below at its corner, on the same netlists that signoff gives it (the drawn OTA and CMFB extracted, the rest from schematics), and derives the parameters from their figures. It then runs the model in Icarus and the whole stage on transistors with the same clocks, wake-up, input levels and gain4. The values below are from ``signoff sim signoff/sagwake.toml model --corner tt`` with the capacitor split and the bias of the common-mode issue in place.
 
 .. list-table::
    :header-rows: 1
@@ -93,13 +93,13 @@ The model testbench (``model``, benches/model_bench.py) runs the block testbench
      - tt
    * - A0_VV
      - ota_ac, gain_db
-     - 1513
+     - 1609
    * - UNITY_HZ (MHz)
      - ota_ac, unity_mhz
-     - 41.5
+     - 41.0
    * - SLEW_A (uA)
      - model_core, output current with the inputs 0.4 V apart, smaller polarity
-     - 29.9
+     - 29.4
    * - CS_F (fF)
      - caps, csp_ff and csn_ff, mean
      - 398.8
@@ -108,7 +108,7 @@ The model testbench (``model``, benches/model_bench.py) runs the block testbench
      - 199.4, 199.4
    * - CNODE_F (fF)
      - model_core, summing node at 1 MHz with the outputs and vcm held
-     - 1019.1
+     - 1018.5
    * - CLOAD_F (pF)
      - the testbench's load and the stage's wire estimate, read from their netlists
      - 1.02
@@ -117,18 +117,18 @@ The model testbench (``model``, benches/model_bench.py) runs the block testbench
      - 394
    * - OFFSET_V (uV)
      - model_core, output at zero input at gain 2 times beta
-     - 0.74
+     - 0.75
    * - CM_OFFSET_V (mV)
      - model_core, output common mode against vcm
-     - 0.051
+     - 0.053
    * - BIAS_START_NS
      - model_bias, settle_ns
-     - 195.9
+     - 283.9
    * - P1D_DELAY_NS
      - model_phase, p1d_fall_ns
      - 2.76
 
-model_bias and model_phase are short runs on the fixtures of the bias_start and phase testbenches (benches/bias_step.inc and benches/blocks/phase_fixture.inc): the enable step of the bias with its wake-up load over 5 us, and the phase drivers with their loads over two periods. They print the same figures as the full testbenches at the three corners (195.9, 225.09 and 178.97 ns, and 2.69, 3.84 and 2.08 ns at tt, ss_cold and ff_hot, ``signoff sim`` of both on a scratch configuration naming them) at about a tenth of the run time, which the full testbenches spend on the slow supply ramp and on the gain-phase checks.
+model_bias and model_phase are short runs on the fixtures of the bias_start and phase testbenches (benches/bias_step.inc and benches/blocks/phase_fixture.inc): the enable step of the bias with its wake-up load over 5 us, and the phase drivers with their loads over two periods. They printed the same figures as the full testbenches at the three corners (195.9, 225.09 and 178.97 ns, and 2.69, 3.84 and 2.08 ns at tt, ss_cold and ff_hot, ``signoff sim`` of both on a scratch configuration naming them, with the earlier bias), and model_bias gives 283.9 ns at tt as bias_start does with the present one at about a tenth of the run time, which the full testbenches spend on the slow supply ramp and on the gain-phase checks.
 
 model_core (benches/model_core.sp) is built on the frozen amplify-phase fixture of ota_ac at gain 2. It adds a third copy of the network and OTA whose inputs, outputs and vcmfb are held by sources at the clocked copy's DC, so that the summing node and the output current can be measured directly. In that copy every bottom plate ends on an AC ground (Cs and, at gain 4, Cx on vcm, Cf and, at gain 2, Cx on the held outputs), so node_ff is Cs + Cf + Cx + the OTA input and wiring in either setting. At tt the units give 797.7 fF of it and the OTA input and wiring the other 221.4 fF.
 
@@ -145,22 +145,22 @@ Figures from ``signoff sim signoff/sagwake.toml model --corner tt``, model again
    * - Figure
      - tt
    * - error_mv, gain 2 (limit 3)
-     - 0.180
+     - 0.179
    * - error_gain4_mv, gain 4 (limit 3)
-     - 0.346
+     - 0.343
    * - Error of the wake-up's first output (mV)
-     - 0.180
+     - 0.179
    * - Closed-loop gain of the model, gain 2 and gain 4
-     - 1.9966, 3.9865
+     - 1.9968, 3.9873
    * - Enable to ready, model and stage (ns)
      - 1220, 1220.3
 
-The largest difference is at full scale in both settings, 0.036 % of the output at gain 2 and 0.069 % at gain 4, and the model's output is the larger in magnitude at every level but zero. Toward zero input the difference falls faster than the output (0.052 mV at half scale at gain 2, 0.101 mV at gain 4), so part of it grows with the swing. Its cause is not traced. With the split, ``signoff run signoff/sagwake.toml`` gave error_mv of 0.181, 0.151 and 0.450 mV and error_gain4_mv of 0.346, 0.277 and 0.680 mV at tt, ss_cold and ff_hot.
+The largest difference is at full scale in both settings, 0.036 % of the output at gain 2 and 0.069 % at gain 4, and the model's output is the larger in magnitude at every level but zero. Toward zero input the difference falls faster than the output (0.051 mV at half scale at gain 2, 0.100 mV at gain 4), so part of it grows with the swing. Its cause is not traced. With the split and the present bias, ``signoff run signoff/sagwake.toml`` gave error_mv of 0.179, 0.148 and 0.449 mV and error_gain4_mv of 0.343, 0.275 and 0.671 mV at tt, ss_cold and ff_hot.
 
 Linearity
 ---------
 
-The record below is from ``make linearity`` on the split array at gain 2. ``make linearity`` sweeps the input from -0.3 to 0.3 V in 25 mV steps through the model, and runs the transistors at the seven gain-2 agreement levels and at 0.3 and 0.35 V of both signs, beyond full scale. Gain error is the slope of the best line against 2, fitted through the whole sweep for the model and through the points within full scale for the transistors. Integral nonlinearity is the largest distance from that line, in per cent of the 1 V full-scale output span. Past full scale we give the largest distance of a transistor point from the line, in per cent of the line's value there.
+The record below is from ``make linearity`` on the split array at gain 2, with the bias of the common-mode issue. ``make linearity`` sweeps the input from -0.3 to 0.3 V in 25 mV steps through the model, and runs the transistors at the seven gain-2 agreement levels and at 0.3 and 0.35 V of both signs, beyond full scale. Gain error is the slope of the best line against 2, fitted through the whole sweep for the model and through the points within full scale for the transistors. Integral nonlinearity is the largest distance from that line, in per cent of the 1 V full-scale output span. Past full scale we give the largest distance of a transistor point from the line, in per cent of the line's value there.
 
 .. list-table::
    :header-rows: 1
@@ -170,27 +170,27 @@ The record below is from ``make linearity`` on the split array at gain 2. ``make
      - ss_cold
      - ff_hot
    * - Gain error, model (%)
-     - -0.169
      - -0.158
-     - -0.236
+     - -0.141
+     - -0.224
    * - Gain error, extracted core (%)
-     - -0.201
-     - -0.185
-     - -0.317
+     - -0.191
+     - -0.167
+     - -0.304
    * - Integral nonlinearity, model (%)
      - 0
      - 0
      - 0
    * - Integral nonlinearity, extracted core (%)
      - 0.0030
-     - 0.0028
-     - 0.0075
+     - 0.0027
+     - 0.0076
    * - Past full scale, 0.3 and 0.35 V, extracted core (%)
-     - 0.095
-     - 0.076
-     - 0.183
+     - 0.113
+     - 0.108
+     - 0.191
 
-No point failed. The model's nonlinearity is zero because the model has no swing limit or gain compression. Its sweep therefore shows only the gain error, and the nonlinearity of the stage is taken from the transistor points. The stage compresses above full scale, most at ff_hot, where the output at 0.35 V is 0.18 % short of the line. That is the limit of the model's use past full scale. The same run gave the model's agreement at gain 4 as 0.346, 0.277 and 0.681 mV at tt, ss_cold and ff_hot. The sweep was not repeated at gain 4.
+No point failed. The model's nonlinearity is zero because the model has no swing limit or gain compression. Its sweep therefore shows only the gain error, and the nonlinearity of the stage is taken from the transistor points. The stage compresses above full scale, most at ff_hot, where the output at 0.35 V is 0.19 % short of the line. That is the limit of the model's use past full scale. The same run gave the model's agreement at gain 4 as 0.343, 0.275 and 0.671 mV at tt, ss_cold and ff_hot. The sweep was not repeated at gain 4.
 
 Run time of the testbench
 -------------------------

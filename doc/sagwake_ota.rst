@@ -113,135 +113,135 @@ is vds - vdsat at the worst of the three points.
      - Vdsat (V)
      - Smallest margin (mV)
    * - MT
-     - 60.08 / 60.08 / 60.08
-     - 0.185 / 0.185 / 0.185
-     - 0.145 / 0.145 / 0.145
-     - 40 (cm)
+     - 59.13 / 59.13 / 59.13
+     - 0.200 / 0.200 / 0.200
+     - 0.144 / 0.144 / 0.144
+     - 55 (pos)
    * - MTC
-     - 60.08 / 60.08 / 60.08
-     - 0.601 / 0.601 / 0.601
-     - 0.130 / 0.130 / 0.130
-     - 471 (cm)
+     - 59.13 / 59.13 / 59.13
+     - 0.587 / 0.587 / 0.587
+     - 0.129 / 0.129 / 0.129
+     - 458 (cm)
    * - M1
-     - 30.04 / 30.05 / 30.03
-     - 0.247 / 0.248 / 0.246
-     - 0.130 / 0.130 / 0.130
-     - 117 (neg)
+     - 29.56 / 29.57 / 29.56
+     - 0.249 / 0.249 / 0.248
+     - 0.129 / 0.129 / 0.129
+     - 118 (neg)
    * - M2
-     - 30.04 / 30.03 / 30.05
-     - 0.247 / 0.246 / 0.248
-     - 0.130 / 0.130 / 0.130
-     - 117 (pos)
+     - 29.56 / 29.56 / 29.57
+     - 0.249 / 0.248 / 0.249
+     - 0.129 / 0.129 / 0.129
+     - 118 (pos)
    * - M3
-     - 45.04 / 45.07 / 44.98
-     - 0.184 / 0.186 / 0.180
-     - 0.145 / 0.145 / 0.145
-     - 35 (neg)
+     - 44.33 / 44.35 / 44.27
+     - 0.198 / 0.200 / 0.195
+     - 0.144 / 0.144 / 0.144
+     - 50 (neg)
    * - M4
-     - 45.04 / 44.98 / 45.07
-     - 0.184 / 0.180 / 0.186
-     - 0.145 / 0.145 / 0.145
-     - 35 (pos)
+     - 44.33 / 44.27 / 44.35
+     - 0.198 / 0.195 / 0.200
+     - 0.144 / 0.144 / 0.144
+     - 50 (pos)
    * - M5
-     - 45.04 / 45.07 / 44.98
-     - 0.416 / 0.664 / 0.169
+     - 44.33 / 44.35 / 44.27
+     - 0.402 / 0.650 / 0.155
      - 0.130 / 0.129 / 0.131
-     - 38 (neg)
+     - 24 (neg)
    * - M6
-     - 45.04 / 44.98 / 45.07
-     - 0.416 / 0.169 / 0.664
+     - 44.33 / 44.27 / 44.35
+     - 0.402 / 0.155 / 0.650
      - 0.130 / 0.131 / 0.129
-     - 38 (pos)
+     - 24 (pos)
    * - M7
-     - 45.04 / 44.97 / 45.08
-     - 0.433 / 0.184 / 0.683
+     - 44.32 / 44.26 / 44.37
+     - 0.436 / 0.187 / 0.685
      - 0.115 / 0.117 / 0.114
-     - 67 (pos)
+     - 70 (pos)
    * - M8
-     - 45.04 / 45.08 / 44.97
-     - 0.433 / 0.683 / 0.184
+     - 44.32 / 44.37 / 44.26
+     - 0.436 / 0.685 / 0.187
      - 0.115 / 0.114 / 0.117
-     - 67 (neg)
+     - 70 (neg)
    * - M9
-     - 75.08 / 75.02 / 75.11
-     - 0.167 / 0.166 / 0.167
+     - 73.89 / 73.83 / 73.93
+     - 0.164 / 0.163 / 0.165
      - 0.132 / 0.132 / 0.132
-     - 34 (pos)
+     - 32 (pos)
    * - M11
-     - 75.08 / 75.11 / 75.02
-     - 0.167 / 0.167 / 0.166
+     - 73.89 / 73.93 / 73.83
+     - 0.164 / 0.165 / 0.163
      - 0.132 / 0.132 / 0.132
-     - 34 (neg)
+     - 32 (neg)
    * - MB1n
-     - 5.31 / 5.31 / 5.31
-     - 0.569 / 0.569 / 0.569
+     - 5.20 / 5.20 / 5.20
+     - 0.573 / 0.573 / 0.573
      - 0.145 / 0.145 / 0.145
-     - 424 (neg)
+     - 429 (neg)
    * - MB2n
-     - 2.61 / 2.62 / 2.61
-     - 0.191 / 0.179 / 0.200
-     - 0.153 / 0.154 / 0.153
+     - 2.56 / 2.57 / 2.55
+     - 0.190 / 0.178 / 0.199
+     - 0.153 / 0.153 / 0.152
      - 25 (pos)
    * - MB3n
-     - 2.70 / 2.69 / 2.70
-     - 0.364 / 0.364 / 0.364
-     - 0.153 / 0.153 / 0.153
-     - 211 (neg)
+     - 2.64 / 2.63 / 2.65
+     - 0.361 / 0.361 / 0.361
+     - 0.152 / 0.152 / 0.153
+     - 209 (neg)
    * - MB4n
-     - 2.61 / 2.62 / 2.61
-     - 0.440 / 0.452 / 0.431
+     - 2.56 / 2.57 / 2.55
+     - 0.436 / 0.448 / 0.428
      - 0.129 / 0.129 / 0.129
-     - 302 (neg)
+     - 299 (neg)
    * - MB5n
-     - 2.70 / 2.69 / 2.70
-     - 0.266 / 0.266 / 0.267
-     - 0.130 / 0.130 / 0.130
-     - 137 (pos)
+     - 2.64 / 2.63 / 2.65
+     - 0.265 / 0.265 / 0.265
+     - 0.129 / 0.129 / 0.129
+     - 136 (pos)
    * - MB1p
-     - 5.31 / 5.31 / 5.31
-     - 0.569 / 0.569 / 0.569
+     - 5.20 / 5.20 / 5.20
+     - 0.573 / 0.573 / 0.573
      - 0.145 / 0.145 / 0.145
-     - 424 (pos)
+     - 429 (pos)
    * - MB2p
-     - 2.61 / 2.61 / 2.62
-     - 0.191 / 0.200 / 0.179
-     - 0.153 / 0.153 / 0.154
+     - 2.56 / 2.55 / 2.57
+     - 0.190 / 0.199 / 0.178
+     - 0.153 / 0.152 / 0.153
      - 25 (neg)
    * - MB3p
-     - 2.70 / 2.70 / 2.69
-     - 0.364 / 0.364 / 0.364
-     - 0.153 / 0.153 / 0.153
-     - 211 (pos)
+     - 2.64 / 2.65 / 2.63
+     - 0.361 / 0.361 / 0.361
+     - 0.152 / 0.153 / 0.152
+     - 209 (pos)
    * - MB4p
-     - 2.61 / 2.61 / 2.62
-     - 0.440 / 0.431 / 0.452
+     - 2.56 / 2.55 / 2.57
+     - 0.436 / 0.428 / 0.448
      - 0.129 / 0.129 / 0.129
-     - 302 (pos)
+     - 299 (pos)
    * - MB5p
-     - 2.70 / 2.70 / 2.69
-     - 0.266 / 0.267 / 0.266
-     - 0.130 / 0.130 / 0.130
-     - 137 (neg)
-   * - MB8
-     - 5.01 / 5.01 / 5.01
-     - 0.186 / 0.186 / 0.186
-     - 0.145 / 0.145 / 0.145
-     - 41 (cm)
-   * - MB9
-     - 5.01 / 5.01 / 5.01
-     - 0.737 / 0.737 / 0.737
+     - 2.64 / 2.65 / 2.63
+     - 0.265 / 0.265 / 0.265
      - 0.129 / 0.129 / 0.129
-     - 608 (cm)
+     - 136 (neg)
+   * - MB8
+     - 4.93 / 4.93 / 4.93
+     - 0.200 / 0.200 / 0.200
+     - 0.144 / 0.144 / 0.144
+     - 56 (cm)
+   * - MB9
+     - 4.93 / 4.93 / 4.93
+     - 0.724 / 0.724 / 0.724
+     - 0.129 / 0.129 / 0.129
+     - 595 (cm)
    * - MB6
-     - 5.01 / 5.01 / 5.01
-     - 0.109 / 0.109 / 0.109
+     - 4.93 / 4.93 / 4.93
+     - 0.111 / 0.111 / 0.111
      - 0.125 / 0.125 / 0.125
-     - -16 (cm)
+     - -14 (cm)
    * - MB7
-     - 5.01 / 5.01 / 5.01
-     - 0.167 / 0.167 / 0.167
+     - 4.93 / 4.93 / 4.93
+     - 0.165 / 0.165 / 0.165
      - 0.132 / 0.132 / 0.132
-     - 35 (cm)
+     - 33 (cm)
 
 .. list-table:: OTA operating point at ss_cold (1.08 V, -20 C), outputs at vcm / outp 0.25 V up and outn 0.25 V down / the mirror
    :header-rows: 1
@@ -252,135 +252,135 @@ is vds - vdsat at the worst of the three points.
      - Vdsat (V)
      - Smallest margin (mV)
    * - MT
-     - 37.16 / 37.16 / 37.16
-     - 0.130 / 0.130 / 0.130
-     - 0.116 / 0.116 / 0.116
-     - 14 (cm)
+     - 39.22 / 39.22 / 39.22
+     - 0.150 / 0.150 / 0.150
+     - 0.117 / 0.117 / 0.117
+     - 32 (cm)
    * - MTC
-     - 37.16 / 37.16 / 37.16
-     - 0.489 / 0.489 / 0.489
-     - 0.105 / 0.105 / 0.105
-     - 384 (cm)
+     - 39.22 / 39.22 / 39.22
+     - 0.468 / 0.468 / 0.468
+     - 0.106 / 0.106 / 0.106
+     - 362 (cm)
    * - M1
-     - 18.58 / 18.58 / 18.58
-     - 0.346 / 0.346 / 0.345
+     - 19.61 / 19.61 / 19.61
+     - 0.342 / 0.343 / 0.342
      - 0.105 / 0.105 / 0.105
-     - 241 (neg)
+     - 236 (neg)
    * - M2
-     - 18.58 / 18.58 / 18.58
-     - 0.346 / 0.345 / 0.346
+     - 19.61 / 19.61 / 19.61
+     - 0.342 / 0.342 / 0.343
      - 0.105 / 0.105 / 0.105
-     - 241 (pos)
+     - 236 (pos)
    * - M3
-     - 27.86 / 27.89 / 27.80
-     - 0.130 / 0.131 / 0.127
-     - 0.116 / 0.116 / 0.116
-     - 11 (neg)
-   * - M4
-     - 27.86 / 27.80 / 27.89
-     - 0.130 / 0.127 / 0.131
-     - 0.116 / 0.116 / 0.116
-     - 11 (pos)
-   * - M5
-     - 27.86 / 27.89 / 27.80
-     - 0.410 / 0.659 / 0.163
-     - 0.105 / 0.104 / 0.106
-     - 57 (neg)
-   * - M6
-     - 27.86 / 27.80 / 27.89
-     - 0.410 / 0.163 / 0.659
-     - 0.105 / 0.106 / 0.104
-     - 57 (pos)
-   * - M7
-     - 27.86 / 27.82 / 27.89
-     - 0.425 / 0.176 / 0.674
-     - 0.095 / 0.097 / 0.095
-     - 79 (pos)
-   * - M8
-     - 27.86 / 27.89 / 27.82
-     - 0.425 / 0.674 / 0.176
-     - 0.095 / 0.095 / 0.097
-     - 79 (neg)
-   * - M9
-     - 46.44 / 46.40 / 46.46
-     - 0.115 / 0.114 / 0.115
-     - 0.107 / 0.107 / 0.107
-     - 7 (pos)
-   * - M11
-     - 46.44 / 46.46 / 46.40
-     - 0.115 / 0.115 / 0.114
-     - 0.107 / 0.107 / 0.107
-     - 7 (neg)
-   * - MB1n
-     - 3.35 / 3.35 / 3.35
-     - 0.467 / 0.467 / 0.467
-     - 0.116 / 0.116 / 0.116
-     - 350 (neg)
-   * - MB2n
-     - 1.63 / 1.64 / 1.63
-     - 0.163 / 0.152 / 0.170
-     - 0.122 / 0.122 / 0.122
-     - 29 (pos)
-   * - MB3n
-     - 1.72 / 1.71 / 1.72
-     - 0.302 / 0.301 / 0.302
-     - 0.122 / 0.122 / 0.122
-     - 179 (neg)
-   * - MB4n
-     - 1.63 / 1.64 / 1.63
-     - 0.451 / 0.461 / 0.443
-     - 0.104 / 0.104 / 0.104
-     - 339 (neg)
-   * - MB5n
-     - 1.72 / 1.71 / 1.72
-     - 0.312 / 0.312 / 0.312
-     - 0.105 / 0.105 / 0.105
-     - 207 (pos)
-   * - MB1p
-     - 3.35 / 3.35 / 3.35
-     - 0.467 / 0.467 / 0.467
-     - 0.116 / 0.116 / 0.116
-     - 350 (pos)
-   * - MB2p
-     - 1.63 / 1.63 / 1.64
-     - 0.163 / 0.170 / 0.152
-     - 0.122 / 0.122 / 0.122
+     - 29.41 / 29.43 / 29.36
+     - 0.149 / 0.151 / 0.146
+     - 0.117 / 0.117 / 0.117
      - 29 (neg)
-   * - MB3p
-     - 1.72 / 1.72 / 1.71
-     - 0.302 / 0.302 / 0.301
-     - 0.122 / 0.122 / 0.122
-     - 179 (pos)
-   * - MB4p
-     - 1.63 / 1.63 / 1.64
-     - 0.451 / 0.443 / 0.461
-     - 0.104 / 0.104 / 0.104
-     - 339 (pos)
-   * - MB5p
-     - 1.72 / 1.72 / 1.71
-     - 0.312 / 0.312 / 0.312
+   * - M4
+     - 29.41 / 29.36 / 29.43
+     - 0.149 / 0.146 / 0.151
+     - 0.117 / 0.117 / 0.117
+     - 29 (pos)
+   * - M5
+     - 29.41 / 29.43 / 29.36
+     - 0.391 / 0.640 / 0.144
+     - 0.106 / 0.105 / 0.107
+     - 38 (neg)
+   * - M6
+     - 29.41 / 29.36 / 29.43
+     - 0.391 / 0.144 / 0.640
+     - 0.106 / 0.107 / 0.105
+     - 38 (pos)
+   * - M7
+     - 29.41 / 29.36 / 29.43
+     - 0.419 / 0.170 / 0.668
+     - 0.096 / 0.097 / 0.095
+     - 73 (pos)
+   * - M8
+     - 29.41 / 29.43 / 29.36
+     - 0.419 / 0.668 / 0.170
+     - 0.096 / 0.095 / 0.097
+     - 73 (neg)
+   * - M9
+     - 49.01 / 48.98 / 49.04
+     - 0.121 / 0.120 / 0.121
+     - 0.108 / 0.108 / 0.108
+     - 12 (pos)
+   * - M11
+     - 49.01 / 49.04 / 48.98
+     - 0.121 / 0.121 / 0.120
+     - 0.108 / 0.108 / 0.108
+     - 12 (neg)
+   * - MB1n
+     - 3.50 / 3.50 / 3.50
+     - 0.458 / 0.458 / 0.458
+     - 0.117 / 0.117 / 0.117
+     - 341 (neg)
+   * - MB2n
+     - 1.71 / 1.71 / 1.70
+     - 0.162 / 0.151 / 0.170
+     - 0.123 / 0.123 / 0.123
+     - 28 (pos)
+   * - MB3n
+     - 1.79 / 1.78 / 1.79
+     - 0.309 / 0.308 / 0.309
+     - 0.123 / 0.123 / 0.123
+     - 185 (neg)
+   * - MB4n
+     - 1.71 / 1.71 / 1.70
+     - 0.459 / 0.470 / 0.452
+     - 0.105 / 0.104 / 0.105
+     - 347 (neg)
+   * - MB5n
+     - 1.79 / 1.78 / 1.79
+     - 0.313 / 0.313 / 0.313
      - 0.105 / 0.105 / 0.105
-     - 207 (neg)
+     - 208 (pos)
+   * - MB1p
+     - 3.50 / 3.50 / 3.50
+     - 0.458 / 0.458 / 0.458
+     - 0.117 / 0.117 / 0.117
+     - 341 (pos)
+   * - MB2p
+     - 1.71 / 1.70 / 1.71
+     - 0.162 / 0.170 / 0.151
+     - 0.123 / 0.123 / 0.123
+     - 28 (neg)
+   * - MB3p
+     - 1.79 / 1.79 / 1.78
+     - 0.309 / 0.309 / 0.308
+     - 0.123 / 0.123 / 0.123
+     - 185 (pos)
+   * - MB4p
+     - 1.71 / 1.70 / 1.71
+     - 0.459 / 0.452 / 0.470
+     - 0.105 / 0.105 / 0.104
+     - 347 (pos)
+   * - MB5p
+     - 1.79 / 1.79 / 1.78
+     - 0.313 / 0.313 / 0.313
+     - 0.105 / 0.105 / 0.105
+     - 208 (neg)
    * - MB8
-     - 3.10 / 3.10 / 3.10
-     - 0.131 / 0.131 / 0.131
-     - 0.116 / 0.116 / 0.116
-     - 15 (cm)
+     - 3.27 / 3.27 / 3.27
+     - 0.150 / 0.150 / 0.150
+     - 0.117 / 0.117 / 0.117
+     - 33 (cm)
    * - MB9
-     - 3.10 / 3.10 / 3.10
-     - 0.623 / 0.623 / 0.623
-     - 0.104 / 0.104 / 0.104
-     - 519 (cm)
+     - 3.27 / 3.27 / 3.27
+     - 0.602 / 0.602 / 0.602
+     - 0.105 / 0.105 / 0.105
+     - 497 (cm)
    * - MB6
-     - 3.10 / 3.10 / 3.10
-     - 0.212 / 0.212 / 0.212
+     - 3.27 / 3.27 / 3.27
+     - 0.207 / 0.207 / 0.207
      - 0.101 / 0.101 / 0.101
-     - 111 (cm)
+     - 106 (cm)
    * - MB7
-     - 3.10 / 3.10 / 3.10
-     - 0.114 / 0.114 / 0.114
-     - 0.107 / 0.107 / 0.107
-     - 7 (cm)
+     - 3.27 / 3.27 / 3.27
+     - 0.120 / 0.120 / 0.120
+     - 0.108 / 0.108 / 0.108
+     - 13 (cm)
 
 .. list-table:: OTA operating point at ff_hot (1.32 V, 85 C), outputs at vcm / outp 0.25 V up and outn 0.25 V down / the mirror
    :header-rows: 1
@@ -391,144 +391,146 @@ is vds - vdsat at the worst of the three points.
      - Vdsat (V)
      - Smallest margin (mV)
    * - MT
-     - 89.80 / 89.80 / 89.80
-     - 0.246 / 0.246 / 0.246
-     - 0.179 / 0.179 / 0.179
-     - 67 (pos)
+     - 85.48 / 85.48 / 85.48
+     - 0.256 / 0.256 / 0.256
+     - 0.177 / 0.177 / 0.177
+     - 79 (pos)
    * - MTC
-     - 89.80 / 89.80 / 89.80
-     - 0.717 / 0.717 / 0.717
-     - 0.159 / 0.159 / 0.159
-     - 558 (cm)
+     - 85.48 / 85.48 / 85.48
+     - 0.711 / 0.711 / 0.711
+     - 0.158 / 0.158 / 0.158
+     - 553 (cm)
    * - M1
-     - 44.90 / 44.93 / 44.87
-     - 0.165 / 0.166 / 0.165
-     - 0.160 / 0.160 / 0.160
-     - 5 (neg)
-   * - M2
-     - 44.90 / 44.87 / 44.93
-     - 0.165 / 0.165 / 0.166
-     - 0.160 / 0.160 / 0.160
-     - 5 (pos)
-   * - M3
-     - 67.31 / 67.34 / 67.24
-     - 0.244 / 0.246 / 0.240
-     - 0.179 / 0.179 / 0.179
-     - 60 (neg)
-   * - M4
-     - 67.31 / 67.24 / 67.34
-     - 0.244 / 0.240 / 0.246
-     - 0.179 / 0.179 / 0.179
-     - 60 (pos)
-   * - M5
-     - 67.31 / 67.34 / 67.24
-     - 0.415 / 0.664 / 0.170
-     - 0.160 / 0.159 / 0.162
-     - 8 (neg)
-   * - M6
-     - 67.31 / 67.24 / 67.34
-     - 0.415 / 0.170 / 0.664
-     - 0.160 / 0.162 / 0.159
-     - 8 (pos)
-   * - M7
-     - 67.31 / 67.20 / 67.40
-     - 0.470 / 0.221 / 0.719
-     - 0.138 / 0.141 / 0.137
-     - 80 (pos)
-   * - M8
-     - 67.31 / 67.40 / 67.20
-     - 0.470 / 0.719 / 0.221
-     - 0.138 / 0.137 / 0.141
-     - 80 (neg)
-   * - M9
-     - 112.21 / 112.12 / 112.27
-     - 0.191 / 0.190 / 0.192
-     - 0.165 / 0.165 / 0.165
-     - 25 (pos)
-   * - M11
-     - 112.21 / 112.27 / 112.12
-     - 0.191 / 0.192 / 0.190
-     - 0.165 / 0.165 / 0.165
-     - 25 (neg)
-   * - MB1n
-     - 7.84 / 7.84 / 7.84
-     - 0.710 / 0.710 / 0.710
-     - 0.179 / 0.179 / 0.179
-     - 530 (neg)
-   * - MB2n
-     - 3.85 / 3.86 / 3.84
-     - 0.219 / 0.206 / 0.228
-     - 0.190 / 0.190 / 0.190
-     - 16 (pos)
-   * - MB3n
-     - 3.99 / 3.98 / 4.00
-     - 0.389 / 0.389 / 0.389
-     - 0.190 / 0.190 / 0.190
-     - 199 (neg)
-   * - MB4n
-     - 3.85 / 3.86 / 3.84
-     - 0.391 / 0.404 / 0.382
-     - 0.162 / 0.162 / 0.162
-     - 220 (neg)
-   * - MB5n
-     - 3.99 / 3.98 / 4.00
-     - 0.221 / 0.221 / 0.221
-     - 0.163 / 0.163 / 0.163
-     - 58 (pos)
-   * - MB1p
-     - 7.84 / 7.84 / 7.84
-     - 0.710 / 0.710 / 0.710
-     - 0.179 / 0.179 / 0.179
-     - 530 (pos)
-   * - MB2p
-     - 3.85 / 3.84 / 3.86
-     - 0.219 / 0.228 / 0.206
-     - 0.190 / 0.190 / 0.190
-     - 16 (neg)
-   * - MB3p
-     - 3.99 / 4.00 / 3.98
-     - 0.389 / 0.389 / 0.389
-     - 0.190 / 0.190 / 0.190
-     - 199 (pos)
-   * - MB4p
-     - 3.85 / 3.84 / 3.86
-     - 0.391 / 0.382 / 0.404
-     - 0.162 / 0.162 / 0.162
-     - 220 (pos)
-   * - MB5p
-     - 3.99 / 4.00 / 3.98
-     - 0.221 / 0.221 / 0.221
-     - 0.163 / 0.163 / 0.163
-     - 58 (neg)
-   * - MB8
-     - 7.48 / 7.48 / 7.48
-     - 0.247 / 0.247 / 0.247
-     - 0.179 / 0.179 / 0.179
-     - 68 (cm)
-   * - MB9
-     - 7.48 / 7.48 / 7.48
-     - 0.845 / 0.845 / 0.845
+     - 42.74 / 42.77 / 42.72
+     - 0.167 / 0.168 / 0.167
      - 0.159 / 0.159 / 0.159
-     - 686 (cm)
+     - 8 (neg)
+   * - M2
+     - 42.74 / 42.72 / 42.77
+     - 0.167 / 0.167 / 0.168
+     - 0.159 / 0.159 / 0.159
+     - 8 (pos)
+   * - M3
+     - 64.08 / 64.11 / 64.02
+     - 0.254 / 0.256 / 0.249
+     - 0.177 / 0.177 / 0.177
+     - 72 (neg)
+   * - M4
+     - 64.08 / 64.02 / 64.11
+     - 0.254 / 0.249 / 0.256
+     - 0.177 / 0.177 / 0.177
+     - 72 (pos)
+   * - M5
+     - 64.08 / 64.11 / 64.02
+     - 0.406 / 0.654 / 0.160
+     - 0.159 / 0.158 / 0.161
+     - -1 (neg)
+   * - M6
+     - 64.08 / 64.02 / 64.11
+     - 0.406 / 0.160 / 0.654
+     - 0.159 / 0.161 / 0.158
+     - -1 (pos)
+   * - M7
+     - 64.08 / 63.98 / 64.16
+     - 0.475 / 0.226 / 0.724
+     - 0.138 / 0.140 / 0.137
+     - 86 (pos)
+   * - M8
+     - 64.08 / 64.16 / 63.98
+     - 0.475 / 0.724 / 0.226
+     - 0.138 / 0.137 / 0.140
+     - 86 (neg)
+   * - M9
+     - 106.82 / 106.74 / 106.88
+     - 0.185 / 0.184 / 0.186
+     - 0.163 / 0.163 / 0.163
+     - 21 (pos)
+   * - M11
+     - 106.82 / 106.88 / 106.74
+     - 0.185 / 0.186 / 0.184
+     - 0.163 / 0.163 / 0.163
+     - 21 (neg)
+   * - MB1n
+     - 7.45 / 7.45 / 7.45
+     - 0.720 / 0.721 / 0.720
+     - 0.177 / 0.177 / 0.177
+     - 543 (neg)
+   * - MB2n
+     - 3.66 / 3.67 / 3.65
+     - 0.217 / 0.205 / 0.227
+     - 0.188 / 0.188 / 0.187
+     - 17 (pos)
+   * - MB3n
+     - 3.80 / 3.79 / 3.80
+     - 0.382 / 0.382 / 0.382
+     - 0.188 / 0.188 / 0.188
+     - 194 (neg)
+   * - MB4n
+     - 3.66 / 3.67 / 3.65
+     - 0.382 / 0.395 / 0.373
+     - 0.161 / 0.161 / 0.161
+     - 212 (neg)
+   * - MB5n
+     - 3.80 / 3.79 / 3.80
+     - 0.217 / 0.217 / 0.217
+     - 0.161 / 0.161 / 0.161
+     - 56 (pos)
+   * - MB1p
+     - 7.45 / 7.45 / 7.45
+     - 0.720 / 0.720 / 0.721
+     - 0.177 / 0.177 / 0.177
+     - 543 (pos)
+   * - MB2p
+     - 3.66 / 3.65 / 3.67
+     - 0.217 / 0.227 / 0.205
+     - 0.188 / 0.187 / 0.188
+     - 17 (neg)
+   * - MB3p
+     - 3.80 / 3.80 / 3.79
+     - 0.382 / 0.382 / 0.382
+     - 0.188 / 0.188 / 0.188
+     - 194 (pos)
+   * - MB4p
+     - 3.66 / 3.65 / 3.67
+     - 0.382 / 0.373 / 0.395
+     - 0.161 / 0.161 / 0.161
+     - 212 (pos)
+   * - MB5p
+     - 3.80 / 3.80 / 3.79
+     - 0.217 / 0.217 / 0.217
+     - 0.161 / 0.161 / 0.161
+     - 56 (neg)
+   * - MB8
+     - 7.12 / 7.12 / 7.12
+     - 0.257 / 0.257 / 0.257
+     - 0.177 / 0.177 / 0.177
+     - 79 (cm)
+   * - MB9
+     - 7.12 / 7.12 / 7.12
+     - 0.839 / 0.839 / 0.839
+     - 0.158 / 0.158 / 0.158
+     - 681 (cm)
    * - MB6
-     - 7.48 / 7.48 / 7.48
-     - 0.038 / 0.038 / 0.038
-     - 0.171 / 0.171 / 0.171
-     - -133 (cm)
+     - 7.12 / 7.12 / 7.12
+     - 0.040 / 0.040 / 0.040
+     - 0.167 / 0.167 / 0.167
+     - -127 (cm)
    * - MB7
-     - 7.48 / 7.48 / 7.48
-     - 0.190 / 0.190 / 0.190
-     - 0.165 / 0.165 / 0.165
-     - 26 (cm)
+     - 7.12 / 7.12 / 7.12
+     - 0.185 / 0.185 / 0.185
+     - 0.163 / 0.163 / 0.163
+     - 21 (cm)
 
-The sinks keep only 7 mV above vdsat at ss_cold, and MB7 with them, because the folding node
-sits at the level of the bias's replica sink, which sets the precharge level vbn (review case
-G2). Raising it would put the output stack into triode at the 1.08 V, 85 C crossing. The input
-pair keeps 5 mV at ff_hot, where the wider pair's lower vsg brings the tail node down towards
-the folding node. The PMOS cascodes M5 and M6 keep 8 mV at ff_hot with their output 0.25 V
-above vcm. MB6 is in triode at tt and ff_hot on purpose, because it copies the bias's replica
-cascode. The boost pairs MB2 keep 16 to 29 mV. At the outer points the output pins carry up to
-0.16 uA at ff_hot, which is the branch-current error of holding the inputs where they are.
+The sinks keep only 12 mV above vdsat at ss_cold, and MB7 13 mV with them, because the
+folding node sits at the level of the bias's replica sink, which sets the precharge level vbn
+(review case G2). Raising it would put the output stack into triode at the 1.08 V, 85 C
+crossing. The input pair keeps 8 mV at ff_hot, where the wider pair's lower vsg brings the tail
+node down towards the folding node. The PMOS cascodes M5 and M6 are 1 mV into triode at ff_hot
+with their output 0.25 V above vcm (8 mV above vdsat with the bias before the common-mode
+issue, whose ff_hot vbpc sat 8 mV higher), which is part of the low gain at full swing of review
+case M2. MB6 is in triode at tt and ff_hot on purpose, because it copies the bias's replica
+cascode. The boost pairs MB2 keep 17 to 28 mV. At the outer points the output pins carry up to
+0.15 uA, which is the branch-current error of holding the inputs where they are.
 
 Full-scale step
 ---------------

@@ -1,6 +1,7 @@
 import argparse
 import os
 import sys
+import textwrap
 
 import matplotlib
 
@@ -14,15 +15,16 @@ from measure import MeasureError, crossings, first_after, read_table, settle_tim
 VIEWS = {"schematic": "schematic", "extracted": "extracted core"}
 STAGE = ["v(outp)", "v(outn)", "v(phi2)", "v(en)", "v(ready)"]
 SWEEP = (1e3, 2e9)  # loop.sp and noise.sp
+SUPPLY_SWEEP = (1e3, 1e8)  # psrr_body.inc
 ALTERNATING = {"stage": 9.9e-6, "stage4": 6.2e-6}  # start of each deck's alternating input
 TOLERANCE = 1e-3
 
 
-def read_sweep(path, columns):
+def read_sweep(path, columns, sweep=SWEEP):
     table = read_table(path, columns, scale="frequency")
     frequency = table["frequency"]
     # .noise ends on the last point of its grid, 1.995 GHz, short of the stop frequency
-    if frequency[0] > SWEEP[0] * 1.05 or frequency[-1] < SWEEP[1] * 0.95:
+    if frequency[0] > sweep[0] * 1.05 or frequency[-1] < sweep[1] * 0.95:
         raise MeasureError(f"{path} covers {frequency[0]:.3g} to {frequency[-1]:.3g} Hz only")
     return table
 
@@ -66,13 +68,15 @@ def load(folder, corner):
     data["cm"] = read_sweep(path("loop", "loop_cm.dat"), ["cm_db", "cm_phase"])
     data["noise"] = read_sweep(path("noise", "noise.dat"), ["onoise_spectrum"])
     data["noise4"] = read_sweep(path("noise4", "noise.dat"), ["onoise_spectrum"])
+    data["psrr"] = read_sweep(path("psrr", "psrr.dat"), ["cm_gain_db"], SUPPLY_SWEEP)
+    data["psrr4"] = read_sweep(path("psrr4", "psrr.dat"), ["cm_gain_db"], SUPPLY_SWEEP)
     return data
 
 
 def figure(rows, title, caption):
     fig, axes = plt.subplots(rows, 1, figsize=(5, 3.2), sharex=True, squeeze=False)
     fig.suptitle(title, fontsize=9)
-    fig.text(0.5, 0.01, caption, ha="center", va="bottom", fontsize=6.5, color="0.3")
+    fig.text(0.5, 0.01, textwrap.fill(caption, 85), ha="center", va="bottom", fontsize=6.5, color="0.3")
     for axis in axes[:, 0]:
         axis.tick_params(labelsize=7)
         axis.grid(True, which="both", linewidth=0.3)
@@ -80,7 +84,7 @@ def figure(rows, title, caption):
 
 
 def save(fig, out, name):
-    fig.tight_layout(rect=(0, 0.04, 1, 1))
+    fig.tight_layout(rect=(0, 0.07, 1, 1))
     fig.savefig(os.path.join(out, name), dpi=100)
     plt.close(fig)
 
@@ -150,6 +154,17 @@ def draw(data, caption, out):
     density.set_xlim(*SWEEP)
     density.legend(fontsize=6)
     save(fig, out, "datasheet_noise.png")
+
+    # SUPPLY REJECTION
+    fig, (rejection,) = figure(1, "Common-mode supply rejection, amplify phase", caption)
+    for name, label in (("psrr", "gain 2"), ("psrr4", "gain 4")):
+        table = data[name]
+        rejection.semilogx(table["frequency"], -table["cm_gain_db"], linewidth=0.8, label=label)
+    rejection.set_ylabel("rejection (dB)", fontsize=7)
+    rejection.set_xlabel("frequency (Hz)", fontsize=7)
+    rejection.set_xlim(*SUPPLY_SWEEP)
+    rejection.legend(fontsize=6)
+    save(fig, out, "datasheet_psrr.png")
 
 
 def main():

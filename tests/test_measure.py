@@ -6,17 +6,12 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+sys.path.insert(0, os.path.dirname(__file__))
 from measure import (MeasureError, crossings, gain_flags, mode_figures, overshoot, read_table,  # noqa: E402
                      settle_time, stage_figures)
+from waveforms import PERIOD, VDDD, square, stage_columns  # noqa: E402
 
-VDDD = 1.2
-PERIOD = 500e-9
 STEP = 0.25e-9
-
-
-def square(time, start, width):
-    phase = np.mod(time - start, PERIOD)
-    return np.where(phase < width, VDDD, 0.0)
 
 
 def synthetic_stage(gain=2.0, tau=10e-9, wake_errors=(0.002, 0.005), wake_cm=(0.003, 0.008),
@@ -52,14 +47,7 @@ def synthetic_stage(gain=2.0, tau=10e-9, wake_errors=(0.002, 0.005), wake_cm=(0.
         differential[inside] = target * (1 - np.exp(-elapsed / tau) + bump)
     vcm = np.full_like(time, 0.6)
     return {
-        "time": time,
-        "v(outp)": vcm + common + differential / 2,
-        "v(outn)": vcm + common - differential / 2,
-        "v(vcm)": vcm,
-        "v(inp)": vcm + vid / 2,
-        "v(inn)": vcm - vid / 2,
-        "v(phi1)": phi1,
-        "v(phi2)": phi2,
+        **stage_columns(time, vcm, common, differential, vid, phi1, phi2),
         "v(en)": en,
         "v(ready)": ready,
         "i(vdda)": np.full_like(time, -current),

@@ -24,17 +24,17 @@ C {lab_pin.sym} 480 30 0 1 {name=l5 sig_type=std_logic lab=nd}
 C {lab_pin.sym} 440 0 0 0 {name=l6 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 480 -30 0 1 {name=l7 sig_type=std_logic lab=nr}
 C {lab_pin.sym} 480 0 0 1 {name=l8 sig_type=std_logic lab=nr}
-C {sg13g2_pr/rppd.sym} 720 0 0 0 {name=R1 w=0.5e-6 l=42.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {sets Iu in the M2 branch, 21.8 kohm} 700 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 720 0 0 0 {name=R1 w=0.5e-6 l=32e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {sets Iu in the M2 branch, 16.5 kohm} 700 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 720 -30 0 0 {name=l9 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 720 30 0 0 {name=l10 sig_type=std_logic lab=nr}
-C {sg13g2_pr/sg13_lv_nmos.sym} 980 0 0 0 {name=M3 l=2u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {three units against M4, M1 branch at 3 Iu} 960 50 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1000 -30 0 1 {name=l11 sig_type=std_logic lab=vbp}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 0 0 0 {name=M3 l=4u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {one of the three units against M4, under the cascode M28} 960 50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1000 -30 0 1 {name=l11 sig_type=std_logic lab=m3d}
 C {lab_pin.sym} 960 0 0 0 {name=l12 sig_type=std_logic lab=vn}
 C {lab_pin.sym} 1000 30 0 1 {name=l13 sig_type=std_logic lab=ns}
 C {lab_pin.sym} 1000 0 0 1 {name=l14 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1240 0 0 0 {name=M4 l=2u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 0 0 0 {name=M4 l=4u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {mirror diode, one unit of M3} 1220 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1260 -30 0 1 {name=l15 sig_type=std_logic lab=vn}
 C {lab_pin.sym} 1220 0 0 0 {name=l16 sig_type=std_logic lab=vn}
@@ -62,7 +62,7 @@ C {lab_pin.sym} 220 290 0 1 {name=l29 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 180 260 0 0 {name=l30 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 220 230 0 1 {name=l31 sig_type=std_logic lab=pc}
 C {lab_pin.sym} 220 260 0 1 {name=l32 sig_type=std_logic lab=vdda}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 260 0 0 {name=M7 l=2u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 260 0 0 {name=M7 l=4u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {vbpc branch sink, carries Iu} 440 310 0 0 0.2 0.2 {}
 C {lab_pin.sym} 480 230 0 1 {name=l33 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 440 260 0 0 {name=l34 sig_type=std_logic lab=vn}
@@ -200,3 +200,15 @@ C {capa.sym} 460 1040 0 0 {name=C5 m=1 value=10f footprint=1206 device="wire loa
 T {vbn wire load estimate} 440 1090 0 0 0.2 0.2 {}
 C {lab_pin.sym} 460 1010 0 0 {name=l119 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 460 1070 0 0 {name=l120 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 1040 0 0 {name=M28 l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cascode of M3 on vbnc, halves how much Iu follows the supply} 700 1090 0 0 0.2 0.2 {}
+C {lab_pin.sym} 740 1010 0 1 {name=l121 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 700 1040 0 0 {name=l122 sig_type=std_logic lab=vbnc}
+C {lab_pin.sym} 740 1070 0 1 {name=l123 sig_type=std_logic lab=m3d}
+C {lab_pin.sym} 740 1040 0 1 {name=l124 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 1040 0 0 {name=M3b l=4u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {two units of M3 without the cascode, whose drain conductance damps the start-up} 960 1090 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1000 1010 0 1 {name=l125 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 960 1040 0 0 {name=l126 sig_type=std_logic lab=vn}
+C {lab_pin.sym} 1000 1070 0 1 {name=l127 sig_type=std_logic lab=ns}
+C {lab_pin.sym} 1000 1040 0 1 {name=l128 sig_type=std_logic lab=vss}

@@ -25,30 +25,32 @@ In phase 1 the OTA inputs are pulled to vss, the outputs are reset to vcm, and t
 
 ## Results
 
-Figures from `signoff run signoff/sagwake.toml` at the three corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C, wcs passives) and ff_hot (1.32 V, 85 C, bcs passives), as `.ci/run` runs it on a clean clone of the gain-4 change (the same figures came from a local run of that tree). Every figure is from the extracted core (sagwake_ota and sagwake_cmfb, capacitance only) with the bias, switches, capacitor array, phase drivers and sequencer from their schematics, except the model's rows, which compare the real-number model with that stage. The frozen amplify-phase figures (OTA gain, phase margins, boost loop, noise) take their operating point from a transient of the clocked stage in the same deck. Each gain-4 figure (column "4") is a row of the project's own with the limit of its gain-2 row, the gain scaled. A blank gain-4 cell is a figure that does not depend on the setting or was not run at gain 4.
+Figures from `signoff run signoff/sagwake.toml` at the three corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C, wcs passives) and ff_hot (1.32 V, 85 C, bcs passives), as `.ci/run` runs it on a clean clone of the common-mode change (the same figures came from a local run of that tree). Every figure is from the extracted core (sagwake_ota and sagwake_cmfb, capacitance only) with the bias, switches, capacitor array, phase drivers and sequencer from their schematics, except the model's rows, which compare the real-number model with that stage. The frozen amplify-phase figures (OTA gain, phase margins, boost loop, noise) take their operating point from a transient of the clocked stage in the same deck. Each gain-4 figure (column "4") is a row of the project's own with the limit of its gain-2 row, the gain scaled. A blank gain-4 cell is a figure that does not depend on the setting or was not run at gain 4.
 
 | Row | Limit | tt, 2 | tt, 4 | ss_cold, 2 | ss_cold, 4 | ff_hot, 2 | ff_hot, 4 |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| OTA DC gain (dB) | at least 55 (stretch 60) | 63.6 | | 63.9 | | 61.0 | |
+| OTA DC gain (dB) | at least 55 (stretch 60) | 64.1 | | 64.9 | | 61.5 | |
 | Differential loop phase margin (deg) | at least 60 | 86.6 | 88.3 | 88.2 | 89.3 | 86.2 | 88.1 |
-| Common-mode loop phase margin (deg) | at least 45 | 86.0 | 85.6 | 80.2 | 79.3 | 86.5 | 86.2 |
-| Boost loop phase margin (deg) | at least 60 (own row boost_phase_margin) | 79.7 | | 79.9 | | 79.1 | |
-| Stage gain | 1.98 to 2.02, and 3.96 to 4.04 | 1.9959 | 3.9837 | 1.9962 | 3.9849 | 1.9935 | 3.9757 |
-| Settling to 0.1%, 0.5 V differential step (ns) | at most 150 | 65.7 | 117.2 | 87.1 | 147.7 | 58.2 | 106.5 |
-| Overshoot past the final value, share of the step (%) | at most 1 (own row overshoot) | 0 | 0 | 0 | 0 | 0.0003 | 0.00004 |
+| Common-mode loop phase margin (deg) | at least 45 | 86.0 | 85.6 | 80.0 | 79.1 | 86.5 | 86.2 |
+| Boost loop phase margin (deg) | at least 60 (own row boost_phase_margin) | 79.7 | | 79.8 | | 79.2 | |
+| Stage gain | 1.98 to 2.02, and 3.96 to 4.04 | 1.9961 | 3.9846 | 1.9966 | 3.9864 | 1.9937 | 3.9768 |
+| Settling to 0.1%, 0.5 V differential step (ns) | at most 150 | 66.5 | 118.6 | 83.9 | 142.6 | 60.1 | 109.7 |
+| Overshoot past the final value, share of the step (%) | at most 1 (own row overshoot) | 0 | 0 | 0 | 0 | 0.0002 | 0.00001 |
 | Enable to ready, worst wake-up (ns) | at most 2000 | 1220 | 1220 | 1221 | 1221 | 1220 | 1220 |
-| First output error against its final value (%) | at most 0.1 | 0.00012 | 0.00018 | 0.00005 | 0.00013 | 0.00011 | 0.00002 |
-| Output common-mode error (mV) | at most 15 | 0.57 | 0.57 | 0.44 | 0.42 | 0.46 | 0.46 |
-| Common-mode error of the first output, worst wake-up (mV) | at most 15 (own row wake_first_cm_error) | 0.57 | 0.57 | 0.02 | 0.02 | 0.46 | 0.46 |
-| Analog supply current, running (uA) | at most 300 at tt | 236 | 236 | | | | |
-| Analog supply current, powered down (nA) | at most 500 at ff_hot | | | | | 85 | |
-| Input-referred offset sigma, 30 samples (mV) | at most 3 at tt | 1.73 | 1.73 | | | | |
+| First output error against its final value (%) | at most 0.1 | 0.00012 | 0.00019 | 0.00009 | 0.00017 | 0.00010 | 0.00001 |
+| Output common-mode error (mV) | at most 15 | 0.58 | 0.58 | 0.40 | 0.38 | 0.39 | 0.39 |
+| Common-mode error of the first output, worst wake-up (mV) | at most 15 (own row wake_first_cm_error) | 0.58 | 0.58 | 0.18 | 0.18 | 0.39 | 0.39 |
+| Output common mode after a 50 mV, 10 ns step of vdda, worst output (mV) | at most 15 (own rows supply_step_cm) | 3.55 | 3.57 | 3.32 | 3.32 | 4.55 | 4.57 |
+| Differential output after a supply step, against before it (%) | at most 0.1 (own rows supply_step_differential) | 0.014 | 0.027 | 0.015 | 0.030 | 0.020 | 0.036 |
+| Analog supply current, running (uA) | at most 300 at tt | 233 | 233 | | | | |
+| Analog supply current, powered down (nA) | at most 500 at ff_hot | | | | | 72 | |
+| Input-referred offset sigma, 30 samples (mV) | at most 3 at tt | 1.73 | 1.72 | | | | |
 | Output noise, estimate from .noise (uV rms) | stretch, below 200 at tt (gain 2) | 277 (missed) | 426 | | | | |
-| Bias within 1% after enable (ns) | at most 400 | 196 | | 225 | | 179 | |
+| Bias within 1% after enable (ns) | at most 400 | 284 | | 310 | | 273 | |
 | Bias error after a slow supply ramp (%) | at most 1 | 0.00002 | | 0 | | 0.00001 | |
-| Real-number model against the stage, settled differential output (mV) | at most 3 | 0.181 | 0.346 | 0.151 | 0.277 | 0.450 | 0.680 |
+| Real-number model against the stage, settled differential output (mV) | at most 3 | 0.179 | 0.343 | 0.148 | 0.275 | 0.449 | 0.671 |
 
-The gain-4 noise is from `signoff sim signoff/sagwake.toml noise4 --corner tt` on the same tree, and no row gates it. Referred to the input the noise is 138 uV at gain 2 and 107 uV at gain 4, so the higher setting gives the better input resolution at a quarter of the input range. The gain-4 rows share every limit with gain 2, the gain's own scaled, and the settling at ss_cold (147.7 ns) is the figure with the least margin in the table. Three attempts at more bandwidth through the bias current are recorded in the design review (G1) and the crossings note.
+The gain-4 noise is from `signoff sim signoff/sagwake.toml noise4 --corner tt` on the same tree, and no row gates it. Referred to the input the noise is 138 uV at gain 2 and 107 uV at gain 4, so the higher setting gives the better input resolution at a quarter of the input range. The gain-4 rows share every limit with gain 2, the gain's own scaled, and the settling at ss_cold (142.6 ns) is the figure with the least margin in the table. Three attempts at more bandwidth through the bias current are recorded in the design review (G1) and the crossings note, and the bias change of the common-mode issue (below) took it from 147.7 ns.
 
 The mode testbench changes gain4 while the stage runs at alternating full-scale input: in the middle of phase 1, in the middle of phase 2, and 90 ps before two phi1 rising edges, inside the window of the g4 flop. Its rows are the project's own and hold at every corner:
 
@@ -56,20 +58,22 @@ The mode testbench changes gain4 while the stage runs at alternating full-scale 
 | --- | --- | --- | --- | --- |
 | Outputs at another gain than gain4_out reports, or at another setting than gain4 held at their phi1 edge | 0 | 0 | 0 | 0 |
 | Outputs with ready low | 0 | 0 | 0 | 0 |
-| Every output against the later outputs at its setting and input (%) | at most 0.1 | 0.00017 | 0.00013 | 0.00060 |
-| Output common mode of every output (mV) | at most 15 | 0.57 | 0.46 | 0.44 |
+| Every output against the later outputs at its setting and input (%) | at most 0.1 | 0.00017 | 0.00016 | 0.00053 |
+| Output common mode of every output (mV) | at most 15 | 0.57 | 0.44 | 0.36 |
 
-The stage testbench wakes the stage three times at gain 2: en just after a phi1 edge, en just before one, and after a 100 ns low pulse on en while running. At tt ready came 1220 ns, 780 ns and 1110 ns after en, and the first outputs were within 0.00012% of the output two amplify phases later, with their common mode within 0.57 mV of vcm. The gain-4 testbench (stage4) wakes it twice, en just after and just before a phi1 edge, with gain4 held high, and checks that gain4_out is high at every output.
+The stage testbench wakes the stage three times at gain 2: en just after a phi1 edge, en just before one, and after a 100 ns low pulse on en while running. At tt ready came 1220 ns, 780 ns and 1110 ns after en, and the first outputs were within 0.00012% of the output two amplify phases later, with their common mode within 0.58 mV of vcm. The gain-4 testbench (stage4) wakes it twice, en just after and just before a phi1 edge, with gain4 held high, and checks that gain4_out is high at every output.
 
 The project's own rows on one wake-up at full swing, judged on 30 fixed-seed mismatch samples at tt at mean plus and minus three sigma (testbench wake_spread, same run):
 
 | Row | Limit | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma |
 | --- | --- | --- | --- | --- | --- |
-| First output's common mode against vcm (mV) | within 15 | 0.29 | 4.21 | -12.35 | 12.93 |
-| Common mode two amplify phases later (mV) | within 15 | -0.03 | 2.47 | -7.44 | 7.38 |
-| Gain from the two later amplify phases | 1.98 to 2.02 | 1.9958 | 0.00055 | 1.9942 | 1.9975 |
+| First output's common mode against vcm (mV) | within 15 | 0.26 | 4.18 | -12.29 | 12.81 |
+| Common mode two amplify phases later (mV) | within 15 | -0.05 | 2.45 | -7.41 | 7.31 |
+| Gain from the two later amplify phases | 1.98 to 2.02 | 1.9960 | 0.00055 | 1.9944 | 1.9977 |
 
-The first output's common-mode spread grew from 10.3 to 12.9 mV at three sigma when the array was split and the Cx switches were added. It is within its row, and the common-mode issue that follows gain 4 is to bring it to 7.5 mV.
+The first output's common-mode spread grew from 10.3 to 12.9 mV at three sigma when the array was split and the Cx switches were added, and is 12.8 mV after the common-mode issue. It is within its row. That issue's goal of 7.5 mV is not met and stands in signoff/pending, with seven attempts in the common-mode spread note: the spread is the bias replica's mismatch times the divider of the CMFB capacitors against the sink gates, and larger CMFB capacitors (9.5 mV at best, on the schematics) cost the gain-4 settling row at ss_cold.
+
+The supply-step testbenches (supply_step and supply_step4) step vdda by 50 mV in 10 ns during an amplify phase and back during a later one, and judge every output after each step against vcm and against the output of the same input before the step. The bias's mirror was changed so that its current follows the supply half as much (the bias note), which took the first output after the step from 7.8 to 3.5 mV at tt. On 30 mismatch samples at tt (`make supply-step-spread`) it lies between -2.4 and 9.0 mV at three sigma, and the CMFB note has the outputs, vcmfb and vbn through the steps.
 
 Each drawn cell has its own configuration of kind analog, in which signoff runs the kit's DRC deck, LVS and the extraction, and judges one row on that cell extracted (`signoff run signoff/sagwake_ota.toml`, `signoff run signoff/sagwake_cmfb.toml`). Both pass DRC with no error and match in LVS. The drawn OTA gives 61.1 to 63.9 dB of DC gain there, and the drawn CMFB (with the OTA from its schematic) 79.7 to 85.9 deg of common-mode phase margin. The planted layout fault, a via stack left out of the CMFB script, fails LVS there. `make rules` measures LU.b and the wide-metal spaces on both cells with the project's own script, and finds no violation. The layout note (doc/layout.rst) has the floorplans and pictures.
 
@@ -98,7 +102,7 @@ bash .ci/run    # installs what is missing, builds everything, runs the unit tes
 
 The project needs the sign-off command `signoff` (read `signoff help`), xschem, ngspice, Yosys, KLayout, Magic, netgen, Icarus Verilog, Verilator (for `make model-speed` only), OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow), Python 3 with venv, and the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk). `make venv` puts NumPy, pytest, Matplotlib and KLayout's Python module in a virtual environment under build/, since the system's python3 may refuse pip. Only a last line of `SIGNOFF PASS` is signed off. All three configurations now end in `SIGNOFF PASS`. The stretch noise row is missed, and a stretch row gates nothing.
 
-The test command is `make test`: it runs the unit tests of the measurement code (`make unit`), the project's own layout rule check on both drawn cells (`make rules`) and `signoff run` on every configuration in `signoff/` (`make check`). Records that CI does not run are make targets: `make crossings`, `make linearity`, `make ota-op`, `make frozen-without-dc`, `make model-speed` (the model's run time over 1 ms of conversions in Icarus and Verilator), `make pictures` and `make plots` (the datasheet's curves). `make flow` runs the sequencer's flow alone.
+The test command is `make test`: it runs the unit tests of the measurement code (`make unit`), the project's own layout rule check on both drawn cells (`make rules`) and `signoff run` on every configuration in `signoff/` (`make check`). Records that CI does not run are make targets: `make crossings`, `make linearity`, `make ota-op`, `make frozen-without-dc`, `make model-speed` (the model's run time over 1 ms of conversions in Icarus and Verilator), `make supply-step-spread` (the supply step on 30 mismatch samples), `make pictures` and `make plots` (the datasheet's curves). `make flow` runs the sequencer's flow alone.
 
 ## Layout of the repository
 
@@ -115,6 +119,7 @@ The test command is `make test`: it runs the unit tests of the measurement code 
 | benches/blocks/ | Block testbenches for the notes in doc/, run by hand with `signoff sim` (no row uses them) |
 | signoff/ | The models configuration, the drawn cells' own configurations, the locked limits (a copy) and the pending list |
 | crossings/ | The configuration of the crossings, kept out of signoff/ so that CI does not run it |
+| records/ | The configuration of the supply step on mismatch samples, kept out of signoff/ for the same reason |
 | doc/ | The datasheet, block notes, the model and sequencer notes, the layout, crossings and common-mode spread notes, the design review table and the integration notes |
 | tests/ | Unit tests of the measurement code and the model, planted faults in tests/faults/, and in tests/cases/ the listed run of the amplify-phase testbenches without their DC helpers |
 
