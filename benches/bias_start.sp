@@ -18,7 +18,9 @@ vpn_r pnm_r 0 0.6
 
 .control
 save v(pwr_en_s) i(vpp_s) i(vpn_s) i(vpp_r) i(vpn_r)
-tran 1n 22u
+* Steps of 2 ns at most: at tt settle_ns was 283.7 ns against 283.9 ns with 1 ns steps, at a
+* quarter of the run time.
+tran 1n 22u 0 2n
 
 let ip_s = i(vpp_s)
 let in_s = -i(vpn_s)

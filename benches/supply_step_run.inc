@@ -1,5 +1,6 @@
 * sagwake supply-step schedule, shared by the gain settings. The deck that includes it sets vid
-* and drives gain4_src; vdda_src replaces the ramped supply of stage_sources.inc.
+* and drives gain4_src. Its supply_step, step_up and step_down replace the zero step of
+* stage_sources.inc (the last .param wins).
 
 * INPUT
 * +vid and -vid in turn, each held for one period and changing in the middle of phase 2
@@ -16,11 +17,10 @@ ven en_src 0 pwl(0 0 40n 0 41n {vddd})
 
 .control
 save v(outp) v(outn) v(vcm) v(inp) v(inn) v(phi1) v(phi2) v(ready) v(vdda) v(xdut.vcmfb) v(xdut.xstage.vbn)
-+ v(xdut.xstage.vbp)
 tran 0.1n 5.5u 0 2n uic
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
 wrdata supply_step.dat v(outp) v(outn) v(vcm) v(inp) v(inn) v(phi1) v(phi2) v(ready) v(vdda) v(xdut.vcmfb)
-+ v(xdut.xstage.vbn) v(xdut.xstage.vbp)
++ v(xdut.xstage.vbn)
 .endc

@@ -1,4 +1,4 @@
-* sagwake wake-up spread testbench at gain 4: one wake-up and two later amplify phases at full swing
+* sagwake wake-up spread testbench at gain 4: one wake-up and the later amplify phases at full swing
 .include $ROOT/benches/stage_fixture.inc
 
 .param vid=0.125

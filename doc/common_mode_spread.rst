@@ -9,12 +9,19 @@ The first output after a wake-up sees more: vcmfb starts at vbn, and the charge 
 gates take when vcmfb moves to its balanced value comes out of Cc and Cs, so the first output's
 common mode is off by the step times (Cc + Cs + Cgate)/(Cc + Cs).
 
-The testbench wake_spread wakes the stage once at tt and holds +0.25 V differential through
-the first amplify phase, then -0.25 V and +0.25 V for the next two. It prints the first
-output's common mode against vcm, the third output's common mode against vcm, and the gain
-from the second and third outputs, so that the offset drops out of it. The rows
-wake_first_cm_spread, steady_cm_spread (both within 15 mV of vcm) and gain_spread (1.98 to
-2.02) are judged on 30 fixed-seed mismatch samples at mean plus and minus three sigma.
+The offset testbench wakes the stage once at tt and holds +0.25 V differential through the
+first amplify phase, then -0.25 V and +0.25 V for the next two. It prints the first output's
+common mode against vcm, the third output's common mode against vcm, and the gain from the
+second and third outputs, so that the offset drops out of it; the two outputs after that, at
+zero input and at gain 2 and then gain 4, give the offset rows. Until the common-mode issue
+the wake-up ran in a testbench of its own, wake_spread, which the attempts below name; the
+two were made one run to save a 30-sample run in CI. ``signoff sim signoff/sagwake.toml offset
+--corner tt`` on 30 samples (extracted core, the other cells from their schematics) gave an
+offset sigma of 1.7273 mV at gain 2 and 1.7247 mV at gain 4 with the separate testbench and
+1.7275 and 1.7247 mV with the merged one, whose spread rows matched the README's table from the
+last CI run to the digits printed there. The rows wake_first_cm_spread, steady_cm_spread (both
+within 15 mV of vcm) and gain_spread (1.98 to 2.02) are judged on 30 fixed-seed mismatch
+samples at mean plus and minus three sigma.
 
 Attempts
 --------

@@ -264,7 +264,7 @@ setting, the remaining leaf cells), L1 and L2 those of the review of the last la
        the start-up overshoot. The vbn branch stays at eight units for the replica's matching
        (the bias note).
      - bias_start and bias_ramp at every corner, supply_current at tt, the spread rows of
-       wake_spread.
+       wake_spread (now part of the offset testbench).
    * - G5
      - In the first array map every p-side unit lay on the outer ring and the n side in the
        centre, so no mirror maps one side onto the other and a radial gradient shifts the two

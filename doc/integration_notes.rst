@@ -63,7 +63,7 @@ bias's power-down, but with every sink on vcmfb their state was left to gmin.
 A first fix held vcmfb at vss through an NMOS (1/0.5 um) gated by pwr_enb. That ran on the
 schematics but failed again with the extracted core, and its leakage at 85 C cost 7 mV of
 output common mode (design review, B4). It was removed. The testbenches that run the whole
-stage (stage, offset, powerdown, wake_spread and cmfb_step) now ramp vdda, vddd and vcm from
-0 V over 10 ns and start their transient there with ``uic``, which is a real power-up and
+stage (stage, offset, powerdown, wake_spread and cmfb_step; wake_spread is now part of
+offset) now ramp vdda, vddd and vcm from 0 V over 10 ns and start their transient there with ``uic``, which is a real power-up and
 needs no operating point. The sequencer's flops are cleared by en, which is low at 0 s. The
 stage testbench then ran at the three corners with the extracted core.

@@ -219,14 +219,7 @@ def synthetic_mode(settings=(0, 0, 0, 1, 1, 1, 0, 0, 0), reported=None, errors=N
             gain4_out[(time >= start) & (time < start + PERIOD)] = VDDD
     vcm = np.full_like(time, 0.6)
     return {
-        "time": time,
-        "v(outp)": vcm + cm + differential / 2,
-        "v(outn)": vcm + cm - differential / 2,
-        "v(vcm)": vcm,
-        "v(inp)": vcm + vid / 2,
-        "v(inn)": vcm - vid / 2,
-        "v(phi1)": phi1,
-        "v(phi2)": phi2,
+        **stage_columns(time, vcm, cm, differential, vid, phi1, phi2),
         "v(ready)": ready,
         "v(gain4)": gain4,
         "v(gain4_out)": gain4_out,

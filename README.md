@@ -63,7 +63,7 @@ The mode testbench changes gain4 while the stage runs at alternating full-scale 
 
 The stage testbench wakes the stage three times at gain 2: en just after a phi1 edge, en just before one, and after a 100 ns low pulse on en while running. At tt ready came 1220 ns, 780 ns and 1110 ns after en, and the first outputs were within 0.00012% of the output two amplify phases later, with their common mode within 0.58 mV of vcm. The gain-4 testbench (stage4) wakes it twice, en just after and just before a phi1 edge, with gain4 held high, and checks that gain4_out is high at every output.
 
-The project's own rows on one wake-up at full swing, judged on 30 fixed-seed mismatch samples at tt at mean plus and minus three sigma (testbench wake_spread, same run):
+The project's own rows on one wake-up at full swing, judged on 30 fixed-seed mismatch samples at tt at mean plus and minus three sigma (testbench offset, which then takes the offset at zero input, same run):
 
 | Row | Limit | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma |
 | --- | --- | --- | --- | --- | --- |
