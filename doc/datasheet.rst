@@ -75,7 +75,7 @@ en powers the bias and the OTA through pwr_en and raises pre, which precharges t
      - Event
    * - 0
      - pwr_en and pre rise, the bias starts, the CMFB capacitors are precharged
-   * - 273 to 310 ns
+   * - 272 to 310 ns
      - Bias within 1 % (bias_start at the three corners, CI)
    * - 500 to 1000 ns
      - pre falls at the second phi1 rising edge, first sampling phase
@@ -314,7 +314,7 @@ Every figure gives its source: extracted (the drawn OTA and CMFB extracted with 
      - at most 400
      - 284
      - 310
-     - 273
+     - 272
      - extracted core in the load, CI
    * - Model against transistors, settled output (mV)
      - at most 3

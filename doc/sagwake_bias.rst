@@ -192,7 +192,10 @@ M23 goes to the common source rather than to vss. With vn at vss the common sour
 Verification
 ------------
 
-benches/bias_start.sp (bench bias_start in signoff/sagwake.toml) runs two copies of the bias with sagwake_core as load (pre and p1 high, p2 low, outputs reset to vcm through rppd, OTA inputs at vss). One gets a 1 ns step on pwr_en, the other a supply ramp from 0 to vdd over 20 us with pwr_en high. The bias current is read as the current of one cascoded source unit and one cascoded sink unit. settle_ns is the time from pwr_en crossing 0.5 V until both stay within 1 % of their final values, and ramp_error_pct is the larger error of the ramped copy against those final values. Any missed measure suppresses both figures.
+benches/bias_start.sp (bench bias_start in signoff/sagwake.toml) runs two copies of the bias with sagwake_core as load (pre and p1 high, p2 low, outputs reset to vcm through rppd, OTA inputs at vss). One gets a 1 ns step on pwr_en, the other a supply ramp from 0 to vdd over 20 us with pwr_en high. The bias current is read as the current of one cascoded source unit and one cascoded sink unit. settle_ns is the time from pwr_en crossing 0.5 V until both stay within 1 % of their final values, and ramp_error_pct is the larger error of the ramped copy against those final values. Any missed measure suppresses both figures. The transient takes steps of 2 ns at most. It ran at
+1 ns steps until the common-mode issue, which took four times as long over the 22 us of the
+ramp, and settle_ns moved by 0.2 to 0.4 ns (284, 310 and 272 ns at tt, ss_cold and ff_hot in the
+clean-clone CI of that issue, against 284, 310 and 273 ns before).
 
 benches/blocks/bias_pd.sp (bench bias_pd) holds pwr_en low and gives the bias and the core supplies of their own. The phases are held in p1 with pre low, the outputs are reset to vcm through rppd and the OTA inputs sit at vss. The currents are averaged from 1.5 to 3 us of a transient that starts from the power-down operating point.
 
@@ -210,7 +213,7 @@ settle_ns and ramp_error_pct below are from `signoff run signoff/sagwake.toml`, 
      - 400 max
      - 284
      - 310
-     - 273
+     - 272
    * - ramp_error_pct
      - 1 max
      - 0

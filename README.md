@@ -46,7 +46,7 @@ Figures from `signoff run signoff/sagwake.toml` at the three corners of the spec
 | Analog supply current, powered down (nA) | at most 500 at ff_hot | | | | | 72 | |
 | Input-referred offset sigma, 30 samples (mV) | at most 3 at tt | 1.73 | 1.72 | | | | |
 | Output noise, estimate from .noise (uV rms) | stretch, below 200 at tt (gain 2) | 277 (missed) | 426 | | | | |
-| Bias within 1% after enable (ns) | at most 400 | 284 | | 310 | | 273 | |
+| Bias within 1% after enable (ns) | at most 400 | 284 | | 310 | | 272 | |
 | Bias error after a slow supply ramp (%) | at most 1 | 0.00002 | | 0 | | 0.00001 | |
 | Real-number model against the stage, settled differential output (mV) | at most 3 | 0.179 | 0.343 | 0.148 | 0.275 | 0.449 | 0.671 |
 
