@@ -43,8 +43,8 @@ $(BUILD)/seq/sagwake_seq.v: rtl/sagwake_seq.sv scripts/synth_seq.ys
 $(BUILD)/seq/sagwake_seq.spice: $(BUILD)/seq/sagwake_seq.v scripts/seq_spice.py | venv
 	$(PYTHON) scripts/seq_spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@
 
-# Drawn core, GDS in build/ only
-DRAWN := sagwake_ota sagwake_cmfb
+# Drawn cells, GDS in build/ only
+DRAWN := sagwake_ota sagwake_cmfb sagwake_switch sagwake_bias sagwake_caps sagwake_phase
 GDS := $(DRAWN:%=$(BUILD)/gds/%.gds)
 layout: $(GDS)
 
@@ -78,11 +78,21 @@ stage: all
 unit: venv
 	$(PYTHON) -m pytest -q tests
 
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CELL_CONFIGS := $(filter-out signoff/sagwake.toml %.limits.toml,$(wildcard signoff/*.toml))
 
-# every configuration, each run whole, failing at the end if any failed
+# Every configuration, each run whole, failing at the end if any failed. The drawn cells' own
+# configurations are small, so they run one after another beside the stage's, with their
+# reports printed after it. A report without its exit status fails.
 check: all
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p $(BUILD)/check; rm -f $(BUILD)/check/*
+	@( for config in $(CELL_CONFIGS); do name=$$(basename $$config .toml); \
+	    signoff run $$config > $(BUILD)/check/$$name.log 2>&1; echo $$? > $(BUILD)/check/$$name.status; \
+	  done ) & cells=$$!; \
+	status=0; signoff run signoff/sagwake.toml || status=1; wait $$cells; \
+	for config in $(CELL_CONFIGS); do name=$$(basename $$config .toml); \
+	  cat $(BUILD)/check/$$name.log; \
+	  [ "$$(cat $(BUILD)/check/$$name.status 2>/dev/null)" = 0 ] || { echo "check: $$name failed"; status=1; }; \
+	done; exit $$status
 
 test: unit rules check
 

@@ -1,5 +1,7 @@
 bias_start: sagwake_bias start-up and supply ramp with the wake-up load
 
+* Other cells from their schematics, for a configuration that lists the bias alone
+.include $ROOT/benches/leaf_schematics.inc
 .include $ROOT/benches/bias_load.inc
 
 .include $ROOT/benches/bias_step.inc

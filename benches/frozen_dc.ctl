@@ -1,5 +1,5 @@
 * DC of copy b from a transient of copy a, taken late in its fourth amplify phase
-tran 0.1n 2.5u 0 1n
+tran 0.1n 2.5u 0 2n
 meas tran dc_gp find v(a_vgp) at=2485n
 meas tran dc_gn find v(a_vgn) at=2485n
 meas tran dc_cmfb find v(a_vcmfb) at=2485n

@@ -17,7 +17,7 @@ ven en_src 0 pwl(0 0 40n 0 41n {vddd})
 
 .control
 save v(outp) v(outn) v(vcm) v(inp) v(inn) v(phi1) v(phi2) v(ready) v(gain4) v(gain4_out)
-tran 0.1n 6.6u 0 2n uic
+tran 0.1n 6.6u 0 4n uic
 set wr_singlescale
 set wr_vecnames
 option numdgt=9

@@ -11,7 +11,7 @@ ven en_src 0 pwl(0 0 {en_rise - 0.5n} 0 {en_rise + 0.5n} {vddd})
 
 .control
 save v(outp) v(outn) v(vcm) v(inp) v(inn) v(phi1) v(phi2) v(en) v(ready) v(gain4_out)
-tran 0.1n $&stop_time 0 2n uic
+tran 0.1n $&stop_time 0 4n uic
 set wr_singlescale
 set wr_vecnames
 option numdgt=9

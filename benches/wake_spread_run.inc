@@ -10,7 +10,7 @@ ven en_src 0 pwl(0 0 40n 0 41n {vddd})
 
 .control
 save v(outp) v(outn) v(vcm) v(inp) v(inn) v(phi2) v(ready) v(vddd) v(gain4_out)
-tran 0.1n 3.55u 0 2n uic
+tran 0.1n 3.55u 0 4n uic
 
 * outputs taken 1 ns before phi2 falls, in the first amplify phase after ready and the later ones
 meas tran ready_at when v(ready)=0.5 rise=1

@@ -275,8 +275,9 @@ setting, the remaining leaf cells), L1 and L2 those of the review of the last la
        image of the p side (the capacitor array note).
      - The caps testbench gives ideal gains of 2.000 and 4.000 on both sides at every corner
        from the schematic, where the kit's model has no mismatch or plate parasitics. The
-       ratios from the drawn array's extraction wait for the array's layout, which is not yet
-       drawn. The stage gain from 30 mismatch samples at tt (testbench wake_spread4, by hand)
+       drawn array, extracted, gives ratios within 0.0053 % of 2 and 4 on both sides at every
+       corner (row ratio_error of ``signoff run signoff/sagwake_caps.toml``, each capacitance
+       taken into its own top plate). The stage gain from 30 mismatch samples at tt (testbench wake_spread4, by hand)
        lies within 3.9790 to 3.9884 at three sigma at gain 4, and 1.9942 to 1.9975 at gain 2
        (gain_spread), with no capacitor mismatch in the kit's model (the common-mode spread
        note).

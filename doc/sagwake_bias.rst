@@ -19,7 +19,7 @@ The vbn branch carries eight units (40 uA at tt), because the replica sink's are
 
 The drain of the NMOS mirror's output sits on vbp, which follows vdda, and the multiplier's current follows that drain voltage. With all three units on vbp, a 50 mV step of vdda raised vdda - vbp by 2.4 mV at tt and every current of the stage by about 2 %, and the CMFB's divider turned that into 7.8 mV of output common mode (the CMFB note). One of the three units (M3) now sits under the NMOS cascode M28 on vbnc, which holds its drain near 0.2 V, and the two others (M3b) stay on vbp. The mirror uses 5/4 um units, which keep Iu at ss_cold and ff_hot where the 5/2 um units had them. The uncascoded units are kept on purpose, because their drain conductance damps the multiplier's recovery from the start-up kick (Design failures).
 
-Every output net has an estimated wire load of 5 to 10 fF (capa.sym).
+The schematic carries no wire load. The outputs had estimated loads of 5 to 10 fF until the cell was drawn, and the extraction of the drawn cell now carries the wiring (Layout).
 
 Sizes
 -----
@@ -37,7 +37,7 @@ Sizes
      - PMOS 40/1 um, ng 4
      - K = 4 device at Iu, well on its source
    * - R1
-     - rppd 0.5/32 um (16.5 kohm nominal)
+     - rppd 0.5 um wide, four segments of 7.795 um (16.6 kohm nominal with their heads)
      - sets Iu
    * - M3, M28
      - NMOS 5/4 um; NMOS 20/0.5 um, ng 4
@@ -52,13 +52,13 @@ Sizes
      - NMOS 5/4 um
      - vbpc branch sink (Iu)
    * - M6, R3
-     - PMOS 10/0.5 um; rppd 0.5/75 um (38.7 kohm nominal)
+     - PMOS 10/0.5 um; rppd 0.5 um wide, ten segments of 7.255 um (38.7 kohm nominal)
      - vbpc
    * - M8, M9
      - PMOS 10/1 um; 10/0.5 um
      - vbnc branch source and cascode (Iu)
    * - M10, R2
-     - NMOS 5/0.5 um; rppd 0.5/70 um (36.1 kohm nominal)
+     - NMOS 5/0.5 um; rppd 0.5 um wide, ten segments of 6.755 um (36.1 kohm nominal)
      - vbnc
    * - M11, M12
      - PMOS 80/1 um; 80/0.5 um, ng 8
@@ -230,9 +230,112 @@ settle_ns and ramp_error_pct below are from `signoff run signoff/sagwake.toml`, 
      - 0.003
      - 31.1
 
+The settle_ns and ramp_error_pct figures in this table were taken with the wire-load estimates still in the schematic. Without them, bias_start read 283.1 ns and 0 % at tt in the whole-stage configuration (``signoff sim signoff/sagwake.toml bias_start --corner tt``), and ss_cold and ff_hot were not rerun there.
+
 The bias and core together draw 75 nA at ff_hot when powered down, against the stage's limit of 500 nA (powerdown_current).
 
 With the start-up device disabled (M17's gate tied to vdda), a design-time scratch run that is not kept gave settle_ns = 311 at tt and 1483 at ss_cold, where leakage and the charge left on vn start the loop late, and at ss_cold the ramped copy stayed at zero current (ramp_error_pct = 100). At tt and ff_hot the ramped copy still started from leakage, so the ramp figure alone does not show the start-up branch at those corners. The planted fault kick_cap_to_vdda (the kick capacitor returned to vdda, so the kick node rises with a slow supply) is a related case: bias_ramp then read 100 % at ss_cold and 0 % at tt and ff_hot (bias_start at the three corners on a patched copy, schematics).
+
+Layout
+------
+
+.. image:: sagwake_bias_layout.png
+
+The cell is drawn by layout/sagwake_bias.py, which places the kit's PCells one at a time and draws every wire at explicit coordinates. Every transistor is split into one-finger units, which LVS merges again. The rows run from the top down, with a tie along each, Metal2 tracks over the active for the drains and sources and under it for the gates. Every net has one Metal3 riser in a channel on the left of the rows, and every port is labelled on its riser. The rows, from the top:
+
+- the multiplier pair, M1 and M2 in a common centroid (D M1, M2 M2, M1, M2 M2, M1 D). Each M2 pair stands in its own well on nr and each M1 group in a well on vdda, 2.4 um apart.
+- the vbp sources, M8 on the centre of eight M11 units (D M11 x4 M8 M11 x4 D)
+- the vbpc cascodes, M9 and M6 on the centre of eight M12 units (D M12 x4 M9 M6 M12 x4 D)
+- the start-up and power-down devices, PMOS (M15 to M19, M21, M22) above NMOS (M20, M23 to M25, M5), with the kick capacitor C1 to their right
+- the NMOS cascodes on vbnc, M28 and M10 on the centre of eight M13 units (D M13 x4 M28 M28 M10 M28 M28 M13 x4 D), and M26 beyond the right dummy
+- the replica sink, eight M14 units between dummies
+- the branch mirror, M4 in the middle of M3, M3b and M7 (D M3b M3 M4 M7 M3b D)
+- the resistors in one row of 0.5 um segments at a 1.4 um pitch, R3 as ten segments of 7.255 um, R1 as four of 7.795 um in the middle and R2 as ten of 6.755 um, with a dummy segment at each end whose heads go to vss
+
+Each segment brings two heads of 70 ohm (the kit's rzspec over the width), so the segments are shortened until a resistor with its extra heads has the value of the earlier single body (16.6, 38.7 and 36.1 kohm at 260 ohm/sq). The schematic draws each resistor as the same chain of segments (R1[3:0], R3[9:0], R2[9:0]), so the schematic and the layout carry the same heads and LVS compares the merged lengths. The script draws EXTBlock (111/0) over each body as well, because Magic writes rppd without it. The cell is 47.9 by 100.7 um (4820 um2).
+
+The wells break the unit pitch in the multiplier row, so M1 and M2 share a centroid but their units do not all see the same neighbours. C1 keeps its 6 by 6 um, and every device keeps its size in the schematic.
+
+Layout checks
+~~~~~~~~~~~~~
+
+signoff/sagwake_bias.toml is a configuration of kind analog for this cell alone. Its bench is bias_start, with the OTA and CMFB from their schematics in the load (benches/leaf_schematics.inc), and it judges bias_start and bias_ramp on the extracted cell at tt, ss_cold and ff_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Result
+   * - DRC errors, kit deck (signoff drc)
+     - 0
+   * - LVS (signoff lvs)
+     - match
+   * - Extracted wiring capacitance (fF, signoff pex)
+     - 340
+   * - LU.b and wide-metal violations (scripts/layout_rules.py)
+     - 0
+
+The extracted figures are from ``signoff run signoff/sagwake_bias.toml -j 3`` (SIGNOFF PASS), and the schematic figures from ``signoff sim signoff/sagwake_bias.toml bias_start --corner tt,ss_cold,ff_hot --schematic -j 3``, both with the resistors in segments and the OTA and CMFB from their schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Netlist
+     - tt
+     - ss_cold
+     - ff_hot
+   * - settle_ns
+     - 400 max
+     - extracted
+     - 300.7
+     - 329.6
+     - 288.9
+   * - settle_ns
+     - 400 max
+     - schematic
+     - 290.3
+     - 318.3
+     - 278.0
+   * - ramp_error_pct
+     - 1 max
+     - extracted
+     - 0
+     - 0
+     - 0
+   * - ramp_error_pct
+     - 1 max
+     - schematic
+     - 0
+     - 0
+     - 0
+   * - probe_p_ua (uA)
+     -
+     - extracted
+     - 4.924
+     - 3.270
+     - 7.110
+   * - probe_p_ua (uA)
+     -
+     - schematic
+     - 4.924
+     - 3.270
+     - 7.110
+   * - probe_n_ua (uA)
+     -
+     - extracted
+     - 4.989
+     - 3.309
+     - 7.349
+   * - probe_n_ua (uA)
+     -
+     - schematic
+     - 4.989
+     - 3.309
+     - 7.349
+
+The extraction adds 10 to 11 ns to settle_ns at every corner and leaves the currents as they are. The largest wire loads are 66 fF on vbp, 48 fF on vbn, 39 fF on vbpc and 32 fF on vbnc (coupling included), against the 10, 10, 5 and 5 fF estimated before. The currents are within 0.2 % of those of the single-body resistors (4.925, 3.266 and 7.121 uA for probe_p before the cell was drawn).
 
 Supply sensitivity
 ------------------
@@ -294,4 +397,5 @@ Unless an entry names its command, the figures in this section are from design-t
 
   As a stand-in for the extracted wiring, 300 fF on vbp and 150 fF on each of vbpc, vbnc and vbn added 15 to 24 ns (216, 254 and 196 ns), against 19 to 32 ns before. The nine crossings read 167 to 238 ns (ss_hot_low) with `signoff sim crossings/sagwake_crossings.toml bias_start --schematic`, against 200 to 277 ns for the earlier netlist in the same decks, and bias_ramp stayed below 0.0001 % at all of them. With the OTA's sinks later at 7/1.4 um and the OTA and CMFB extracted, bias_start read 196, 225 and 179 ns at tt, ss_cold and ff_hot (`signoff run signoff/sagwake.toml`), before the mirror change of the next entry.
 - The multiplier's current followed the supply through the drain of the mirror's output units on vbp (2.4 mV of vdda - vbp for a 50 mV step at tt). A cascode on all three units with an ideal 0.6 V gate took it to 0.2 mV, and with M2 cascoded as well to 0.1 mV. A cascode on M2 alone gave 2.0 mV. Lengthening the mirror to 10/4 um units without a cascode gave 2.1 mV, but raised Iu at the slow corner against tt. With all three units under a cascode on vbnc and 5/4 um units (R1 27.2 um), the step gave 0.30 mV at every corner and the currents matched the earlier bias at all three corners, but the start-up recovered with a longer time constant and settle_ns rose to 405 ns at ss_cold (with a kick into vbnc, which M3 then needs before it can pull vbp down). Stronger or weaker kicks and a gate from a resistor above M4 in place of vbnc did not bring it below 405 ns, and 5/6 um units took it to 511 ns. With one unit under the cascode and two on vbp it read 302 to 308 ns, and with two under the cascode 344 ns. The design keeps one (1.16 mV for the step, bias_start 310 ns at ss_cold). These were runs of bias_psr and of a scratch copy of bias_start (step copy only) on the schematics of each variant at tt, ss_cold and ff_hot, and the variants are not kept.
-
+- With R1, R2 and R3 drawn as segments adding up to the schematic's single bodies (four of 8 um, ten of 7.5 um and ten of 7 um), the extracted cell gave 2.9 to 3.2 % less unit current than the schematic at every corner (4.774 against 4.925 uA at tt). Each segment adds the two heads of its own contacts, 420 ohm more on R1. The segments were shortened to make up for the heads, and the schematic now draws the same segments.
+- The first bias_start run in the cell's own configuration stopped with an unknown subcircuit sagwake_ota. That configuration lists the bias alone, and the testbench took the OTA and CMFB only from the whole stage's cells. bias_start.sp now includes benches/leaf_schematics.inc, whose copies signoff drops in the whole-stage configuration.

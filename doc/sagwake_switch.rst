@@ -87,7 +87,46 @@ The figures are from the schematic, made by bench ``switch_ron`` (benches/blocks
      - 12.4
      - 16.2
 
-The peak of 4.1 kohm at ss_cold gives a time constant of 1.6 ns with 0.4 pF, well inside the 150 ns settling window. The pedestal is common to both sides. With bottom-plate sampling the top-plate switch opens first, so the charge from the sampling switch is to first order independent of the signal.
+The budget for the on-resistance at vcm is 5 kohm at every corner. With the 0.4 pF that one switch sees, that settles to 0.01 % in 18 ns, a tenth of a phase. The peak of 4.1 kohm at ss_cold gives a time constant of 1.6 ns with 0.4 pF, well inside the 150 ns settling window. The pedestal is common to both sides. With bottom-plate sampling the top-plate switch opens first, so the charge from the sampling switch is to first order independent of the signal.
+
+Layout
+------
+
+.. image:: sagwake_switch_layout.png
+
+layout/sagwake_switch.py draws the cell. The NMOS finger stands on the left with its gate pad (on) below it, and the four PMOS fingers stand to its right in one well with the ntap1 beside them. The PMOS gates are joined by a poly bar above the active, with the onb pad raised clear of the drain strips. a takes the NMOS's left strip and the PMOS's strips 0, 2 and 4 through one Metal2 bar near the bottom of the fingers, and b the other strips through a bar near the top, so the two nets do not run side by side on Metal2. The ptap1 on the left ties vss. The cell is 64.6 um2.
+
+Its own configuration (``signoff run signoff/sagwake_switch.toml``) runs the kit's DRC deck (no error), LVS (match) and the extraction, and judges the on-resistance at vcm on the extracted switch against the 5 kohm budget. Every instance of the stage uses this cell, so the stage's testbenches take the extracted switch from then on.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (switch_ron)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Ron at vdda/2, extracted (ohm)
+     - 394
+     - 3933
+     - 154
+   * - Peak Ron over 0.25 to 0.9 V, extracted (ohm)
+     - 394 at 0.60 V
+     - 4123 at 0.55 V
+     - 155 at 0.62 V
+   * - Gate capacitance of on, extracted (fF)
+     - 11.0
+     - 9.6
+     - 11.7
+   * - Gate capacitance of onb, extracted (fF)
+     - 24.1
+     - 20.3
+     - 25.5
+   * - Pedestal on 0.4 pF, extracted (mV)
+     - 13.3
+     - 11.7
+     - 14.3
+
+The on-resistance is that of the schematic to the ohm. The gate capacitances and the pedestal are about a fifth lower than the schematic's, because the kit's models add a pre-layout allowance of gate overlap and fringe (pre_layout=1) to a schematic device, which the extracted devices go without (pre_layout=0) since they carry their own drawn wiring (3.8 fF from a to b along the source and drain strips, under 0.7 fF on every other pair of nets).
 
 Design failures
 ---------------

@@ -24,10 +24,10 @@ C {lab_pin.sym} 480 30 0 1 {name=l5 sig_type=std_logic lab=nd}
 C {lab_pin.sym} 440 0 0 0 {name=l6 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 480 -30 0 1 {name=l7 sig_type=std_logic lab=nr}
 C {lab_pin.sym} 480 0 0 1 {name=l8 sig_type=std_logic lab=nr}
-C {sg13g2_pr/rppd.sym} 720 0 0 0 {name=R1 w=0.5e-6 l=32e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {sets Iu in the M2 branch, 16.5 kohm} 700 50 0 0 0.2 0.2 {}
-C {lab_pin.sym} 720 -30 0 0 {name=l9 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 720 30 0 0 {name=l10 sig_type=std_logic lab=nr}
+C {sg13g2_pr/rppd.sym} 720 0 0 0 {name=R1[3:0] w=0.5e-6 l=7.795e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {sets Iu in the M2 branch, 16.6 kohm in four segments shortened for their heads} 700 50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 720 -30 0 0 {name=l9 sig_type=std_logic lab=vdda,r1_1,r1_2,r1_3}
+C {lab_pin.sym} 720 30 0 0 {name=l10 sig_type=std_logic lab=r1_1,r1_2,r1_3,nr}
 C {sg13g2_pr/sg13_lv_nmos.sym} 980 0 0 0 {name=M3 l=4u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {one of the three units against M4, under the cascode M28} 960 50 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1000 -30 0 1 {name=l11 sig_type=std_logic lab=m3d}
@@ -52,10 +52,10 @@ C {lab_pin.sym} 1780 -30 0 1 {name=l23 sig_type=std_logic lab=nd}
 C {lab_pin.sym} 1740 0 0 0 {name=l24 sig_type=std_logic lab=pwr_en}
 C {lab_pin.sym} 1780 30 0 1 {name=l25 sig_type=std_logic lab=vn}
 C {lab_pin.sym} 1780 0 0 1 {name=l26 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 2020 0 0 0 {name=R3 w=0.5e-6 l=75e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {Iu R3 about 0.19 V at tt, 38.7 kohm} 2000 50 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2020 -30 0 0 {name=l27 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 2020 30 0 0 {name=l28 sig_type=std_logic lab=pc}
+C {sg13g2_pr/rppd.sym} 2020 0 0 0 {name=R3[9:0] w=0.5e-6 l=7.255e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {Iu R3 about 0.19 V at tt, 38.7 kohm in ten segments} 2000 50 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2020 -30 0 0 {name=l27 sig_type=std_logic lab=vdda,r3_1,r3_2,r3_3,r3_4,r3_5,r3_6,r3_7,r3_8,r3_9}
+C {lab_pin.sym} 2020 30 0 0 {name=l28 sig_type=std_logic lab=r3_1,r3_2,r3_3,r3_4,r3_5,r3_6,r3_7,r3_8,r3_9,pc}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 260 0 0 {name=M6 l=0.5u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {PMOS cascode unit, sets vbpc} 180 310 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 290 0 1 {name=l29 sig_type=std_logic lab=vbpc}
@@ -86,10 +86,10 @@ C {lab_pin.sym} 1260 230 0 1 {name=l45 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 1220 260 0 0 {name=l46 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 1260 290 0 1 {name=l47 sig_type=std_logic lab=nc}
 C {lab_pin.sym} 1260 260 0 1 {name=l48 sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 1500 260 0 0 {name=R2 w=0.5e-6 l=70e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {Iu R2 under M10, 36.1 kohm} 1480 310 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1500 230 0 0 {name=l49 sig_type=std_logic lab=nc}
-C {lab_pin.sym} 1500 290 0 0 {name=l50 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 1500 260 0 0 {name=R2[9:0] w=0.5e-6 l=6.755e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {Iu R2 under M10, 36.1 kohm in ten segments} 1480 310 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1500 230 0 0 {name=l49 sig_type=std_logic lab=nc,r2_1,r2_2,r2_3,r2_4,r2_5,r2_6,r2_7,r2_8,r2_9}
+C {lab_pin.sym} 1500 290 0 0 {name=l50 sig_type=std_logic lab=r2_1,r2_2,r2_3,r2_4,r2_5,r2_6,r2_7,r2_8,r2_9,vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1760 260 0 0 {name=M11 l=1u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {8 units, 40 uA at tt, for the replica sink area that sets the first output common mode} 1740 310 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1780 290 0 1 {name=l51 sig_type=std_logic lab=d11}
@@ -184,22 +184,6 @@ C {lab_pin.sym} 1520 750 0 1 {name=l109 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1480 780 0 0 {name=l110 sig_type=std_logic lab=pwr_enb}
 C {lab_pin.sym} 1520 810 0 1 {name=l111 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1520 780 0 1 {name=l112 sig_type=std_logic lab=vss}
-C {capa.sym} 1760 780 0 0 {name=C2 m=1 value=10f footprint=1206 device="wire load estimate"}
-T {vbp wire load estimate} 1740 830 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1760 750 0 0 {name=l113 sig_type=std_logic lab=vbp}
-C {lab_pin.sym} 1760 810 0 0 {name=l114 sig_type=std_logic lab=vss}
-C {capa.sym} 2020 780 0 0 {name=C3 m=1 value=5f footprint=1206 device="wire load estimate"}
-T {vbpc wire load estimate} 2000 830 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2020 750 0 0 {name=l115 sig_type=std_logic lab=vbpc}
-C {lab_pin.sym} 2020 810 0 0 {name=l116 sig_type=std_logic lab=vss}
-C {capa.sym} 200 1040 0 0 {name=C4 m=1 value=5f footprint=1206 device="wire load estimate"}
-T {vbnc wire load estimate} 180 1090 0 0 0.2 0.2 {}
-C {lab_pin.sym} 200 1010 0 0 {name=l117 sig_type=std_logic lab=vbnc}
-C {lab_pin.sym} 200 1070 0 0 {name=l118 sig_type=std_logic lab=vss}
-C {capa.sym} 460 1040 0 0 {name=C5 m=1 value=10f footprint=1206 device="wire load estimate"}
-T {vbn wire load estimate} 440 1090 0 0 0.2 0.2 {}
-C {lab_pin.sym} 460 1010 0 0 {name=l119 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 460 1070 0 0 {name=l120 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 1040 0 0 {name=M28 l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {cascode of M3 on vbnc, halves how much Iu follows the supply} 700 1090 0 0 0.2 0.2 {}
 C {lab_pin.sym} 740 1010 0 1 {name=l121 sig_type=std_logic lab=vbp}

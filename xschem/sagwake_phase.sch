@@ -140,26 +140,26 @@ C {lab_pin.sym} 1260 200 0 0 {name=l78 lab=p1_set_passed}
 C {lab_pin.sym} 1300 170 0 1 {name=l79 lab=vddd}
 C {lab_pin.sym} 1300 200 0 1 {name=l80 lab=vddd}
 T {150 fF under 1 ns, ss_cold} 1260 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 200 0 0 {name=MN21 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 200 0 0 {name=MN21 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 170 0 1 {name=l81 lab=p1_drop}
 C {lab_pin.sym} 1420 200 0 0 {name=l82 lab=p1_set}
 C {lab_pin.sym} 1460 230 0 1 {name=l83 lab=vss}
 C {lab_pin.sym} 1460 200 0 1 {name=l84 lab=vss}
-T {small internal load} 1420 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 200 0 0 {name=MP22 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {drives R1, wide to add little spread} 1420 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 200 0 0 {name=MP22 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 230 0 1 {name=l85 lab=p1_drop}
 C {lab_pin.sym} 1580 200 0 0 {name=l86 lab=p1_set}
 C {lab_pin.sym} 1620 170 0 1 {name=l87 lab=vddd}
 C {lab_pin.sym} 1620 200 0 1 {name=l88 lab=vddd}
-T {small internal load} 1580 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=R1 w=0.5e-6 l=47.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {drives R1, wide to add little spread} 1580 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=R1 w=0.5e-6 l=36.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 370 0 0 {name=l89 lab=p1_drop}
 C {lab_pin.sym} 0 430 0 0 {name=l90 lab=p1_ramp}
 T {length centres p1d hold} -20 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 160 400 0 0 {name=C1 model=cap_cmim w=8.1e-6 l=8.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 160 370 0 0 {name=l91 lab=p1_ramp}
 C {lab_pin.sym} 160 430 0 0 {name=l92 lab=vss}
-T {100 fF, 2 to 4 ns with R1} 140 450 0 0 0.2 0.2 {}
+T {100 fF, 1.5 to 4 ns with R1} 140 450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 400 0 0 {name=MN23 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 370 0 1 {name=l93 lab=p1_late}
 C {lab_pin.sym} 300 400 0 0 {name=l94 lab=p1_ramp}
@@ -389,46 +389,6 @@ C {lab_pin.sym} 980 970 0 1 {name=l243 lab=vddd}
 C {lab_pin.sym} 980 1000 0 1 {name=l244 lab=vddd}
 T {200 fF under 1 ns, ss_cold} 940 1050 0 0 0.2 0.2 {}
 T {p2 waits for p1d low and p1 waits for p2 low, so the phases cannot overlap when pre moves} 1120 1000 0 0 0.2 0.2 {}
-C {capa.sym} 0 1300 0 0 {name=C10 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 0 1270 0 0 {name=l245 lab=p1}
-C {lab_pin.sym} 0 1330 0 0 {name=l246 lab=vss}
-T {wire estimate} -20 1350 0 0 0.2 0.2 {}
-C {capa.sym} 100 1300 0 0 {name=C11 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 100 1270 0 0 {name=l247 lab=p1b}
-C {lab_pin.sym} 100 1330 0 0 {name=l248 lab=vss}
-T {wire estimate} 80 1350 0 0 0.2 0.2 {}
-C {capa.sym} 200 1300 0 0 {name=C12 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 200 1270 0 0 {name=l249 lab=p1d}
-C {lab_pin.sym} 200 1330 0 0 {name=l250 lab=vss}
-T {wire estimate} 180 1350 0 0 0.2 0.2 {}
-C {capa.sym} 300 1300 0 0 {name=C13 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 300 1270 0 0 {name=l251 lab=p1db}
-C {lab_pin.sym} 300 1330 0 0 {name=l252 lab=vss}
-T {wire estimate} 280 1350 0 0 0.2 0.2 {}
-C {capa.sym} 400 1300 0 0 {name=C14 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 400 1270 0 0 {name=l253 lab=p2}
-C {lab_pin.sym} 400 1330 0 0 {name=l254 lab=vss}
-T {wire estimate} 380 1350 0 0 0.2 0.2 {}
-C {capa.sym} 500 1300 0 0 {name=C15 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 500 1270 0 0 {name=l255 lab=p2b}
-C {lab_pin.sym} 500 1330 0 0 {name=l256 lab=vss}
-T {wire estimate} 480 1350 0 0 0.2 0.2 {}
-C {capa.sym} 600 1300 0 0 {name=C16 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 600 1270 0 0 {name=l257 lab=p2f}
-C {lab_pin.sym} 600 1330 0 0 {name=l258 lab=vss}
-T {wire estimate} 580 1350 0 0 0.2 0.2 {}
-C {capa.sym} 700 1300 0 0 {name=C17 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 700 1270 0 0 {name=l259 lab=p2fb}
-C {lab_pin.sym} 700 1330 0 0 {name=l260 lab=vss}
-T {wire estimate} 680 1350 0 0 0.2 0.2 {}
-C {capa.sym} 800 1300 0 0 {name=C18 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 800 1270 0 0 {name=l261 lab=p2s}
-C {lab_pin.sym} 800 1330 0 0 {name=l262 lab=vss}
-T {wire estimate} 780 1350 0 0 0.2 0.2 {}
-C {capa.sym} 900 1300 0 0 {name=C19 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 900 1270 0 0 {name=l263 lab=p2sb}
-C {lab_pin.sym} 900 1330 0 0 {name=l264 lab=vss}
-T {wire estimate} 880 1350 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=MN61 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1570 0 1 {name=l265 lab=g4_b}
 C {lab_pin.sym} -20 1600 0 0 {name=l266 lab=g4}
