@@ -112,10 +112,11 @@ frozen-without-dc: all
 CROSSINGS := ss_hot_low,ff_cold_high,ff_hot_low,ss_cold_bcs,ff_hot_wcs,tt_bcs,tt_wcs,tt_vdda_low,tt_vddd_low
 CROSSING_BENCHES := bias_start switch_ron phase caps ota_ac boost_loop loop stage stage4
 CROSSING_VIEW :=
+CROSSING_JOBS := 3
 crossings: all
 	@mkdir -p $(BUILD)/crossings
 	@status=0; for bench in $(CROSSING_BENCHES); do \
-	  signoff sim crossings/sagwake_crossings.toml $$bench --corner $(CROSSINGS) -j 3 $(CROSSING_VIEW) \
+	  signoff sim crossings/sagwake_crossings.toml $$bench --corner $(CROSSINGS) -j $(CROSSING_JOBS) $(CROSSING_VIEW) \
 	    --out $(BUILD)/crossings/$$bench > $(BUILD)/crossings/$$bench.log 2>&1 || status=1; \
 	  cat $(BUILD)/crossings/$$bench.log; \
 	done; exit $$status

@@ -216,3 +216,16 @@ won margin for the leaf cells' parasitics in the next issue, and the first outpu
 value needs a source at that value while the outputs are held at vcm, which here is the
 replica itself, and the refresh cannot work off the error before the first output inside the
 2 us wake-up.
+
+Leaf cells drawn
+----------------
+
+With the switch, the array, the bias and the phase drivers drawn and extracted as well, the
+same 30 seeds in ``signoff run signoff/sagwake.toml`` (CI of the leaf-cell change) gave a first
+output at a mean of -0.85 mV and a sigma of 4.51 mV (-14.39 to 12.70 mV at three sigma) and a
+steady output at -0.74 and 2.62 mV (-8.60 to 7.11 mV), against 0.26 and 4.18 mV and -0.05 and
+2.45 mV with the core alone. The gain had a mean of 1.9960 and a sigma of 0.00043. The
+extraction splits the bias, the switches and the phase drivers into their drawn fingers, and
+each finger takes a mismatch draw of its own, so a seed no longer draws the same offsets. A
+sigma from 30 samples is itself uncertain by about 13 %, so the change is within what the
+sampling alone would give. Both common-mode rows still hold, the first with 0.6 mV to spare.

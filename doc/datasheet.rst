@@ -6,7 +6,7 @@ Design
 
 sagwake is a duty-cycled, fully differential switched-capacitor amplifier with a gain of 2 or 4, for the current-sense channel of a power-management chip on IHP SG13G2. It runs from 1.08 to 1.32 V over -20 to 85 C on sg13_lv devices, drives 1 pF per side, and gives a valid output within 2 us of enable. Between conversions it is powered down.
 
-The stage is a flip-around amplifier built from eight 100 fF cap_cmim units a side (bottom-plate sampling), split into Cs (four units), Cf (two) and Cx (two), around a folded-cascode OTA with a PMOS input pair and regulated NMOS cascodes. In phase 1 the OTA inputs are pulled to vss, the outputs are reset to vcm, and every unit samples the input. In phase 2 Cf is flipped around the OTA and Cs returns to vcm. Cx goes around the OTA with Cf at gain 2 and to vcm with Cs at gain 4, so the differential output is 8/4 or 8/2 times the sampled input. A Senderowicz switched-capacitor CMFB sets the output common mode through every NMOS sink of the OTA. A beta-multiplier bias on rppd with a start-up branch, transmission-gate switches, static phase drivers and a SystemVerilog wake-up sequencer complete the stage. The OTA and the CMFB form the drawn core.
+The stage is a flip-around amplifier built from eight 100 fF cap_cmim units a side (bottom-plate sampling), split into Cs (four units), Cf (two) and Cx (two), around a folded-cascode OTA with a PMOS input pair and regulated NMOS cascodes. In phase 1 the OTA inputs are pulled to vss, the outputs are reset to vcm, and every unit samples the input. In phase 2 Cf is flipped around the OTA and Cs returns to vcm. Cx goes around the OTA with Cf at gain 2 and to vcm with Cs at gain 4, so the differential output is 8/4 or 8/2 times the sampled input. A Senderowicz switched-capacitor CMFB sets the output common mode through every NMOS sink of the OTA. A beta-multiplier bias on rppd with a start-up branch, transmission-gate switches, static phase drivers and a SystemVerilog wake-up sequencer complete the stage. Every analog leaf cell is drawn, and every figure below that says extracted comes from the six drawn cells extracted.
 
 Changes from the published CMFB
 -------------------------------
@@ -75,7 +75,7 @@ en powers the bias and the OTA through pwr_en and raises pre, which precharges t
      - Event
    * - 0
      - pwr_en and pre rise, the bias starts, the CMFB capacitors are precharged
-   * - 272 to 310 ns
+   * - 282 to 319 ns
      - Bias within 1 % (bias_start at the three corners, CI)
    * - 500 to 1000 ns
      - pre falls at the second phi1 rising edge, first sampling phase
@@ -84,7 +84,7 @@ en powers the bias and the OTA through pwr_en and raises pre, which precharges t
    * - 980 to 1480 ns
      - First valid output at phi2 falling
 
-The worst case, en just after a phi1 rising edge, gives ready 1220 to 1221 ns after en across the corners (stage testbench, extracted core, CI). The other rows of the table are the sequencer's design timing at 2 MHz.
+The worst case, en just after a phi1 rising edge, gives ready 1220 to 1221 ns after en across the corners (stage testbench, leaf cells extracted, CI). The other rows of the table are the sequencer's design timing at 2 MHz.
 
 Gain setting
 ------------
@@ -106,7 +106,7 @@ gain4 is registered into g4 at every rising edge of phi1, at the start of the sa
 
 The full scale at gain 4 is 0.125 V differential at the input, for the same 0.5 V differential at the output. Each side keeps all eight units on the input in phase 1, so the sampled charge, the kT/C noise at the input and the load on the driver are the same at both settings. The bias does not switch with the setting, so a gain change moves neither the common mode nor the bias. The feedback factor halves at gain 4, which doubles the linear settling time and the gain error from the OTA's finite gain.
 
-Every gain-4 figure below is a row of the project's own in ``signoff run signoff/sagwake.toml`` (CI), extracted core, except the crossover, which the same loop testbench prints. The limits are those of gain 2 with the gain's own scaled.
+Every gain-4 figure below is a row of the project's own in ``signoff run signoff/sagwake.toml`` (CI), leaf cells extracted, except the crossover, which the same loop testbench prints. The limits are those of gain 2 with the gain's own scaled.
 
 .. list-table::
    :header-rows: 1
@@ -118,14 +118,14 @@ Every gain-4 figure below is a row of the project's own in ``signoff run signoff
      - ff_hot
    * - Stage gain
      - 3.96 to 4.04
-     - 3.9846
-     - 3.9864
-     - 3.9768
+     - 3.9842
+     - 3.9861
+     - 3.9765
    * - Settling to 0.1 %, 0.5 V differential step (ns)
      - at most 150
-     - 118.6
-     - 142.6
-     - 109.7
+     - 129.8
+     - 145.9
+     - 124.9
    * - Overshoot past the final value, share of the step (%)
      - at most 1
      - 0
@@ -138,19 +138,19 @@ Every gain-4 figure below is a row of the project's own in ``signoff run signoff
      - 1220
    * - First output against its final value (%)
      - at most 0.1
-     - 0.00019
-     - 0.00017
-     - 0.00001
+     - 0.00030
+     - 0.00025
+     - 0.00003
    * - Common mode of the first output, worst wake-up (mV)
      - at most 15
      - 0.58
-     - 0.18
-     - 0.39
+     - 0.15
+     - 0.43
    * - Output common mode against vcm (mV)
      - at most 15
      - 0.58
-     - 0.38
-     - 0.39
+     - 0.45
+     - 0.43
    * - Analog supply current, running (uA)
      - at most 300 at tt
      - 233
@@ -158,46 +158,46 @@ Every gain-4 figure below is a row of the project's own in ``signoff run signoff
      -
    * - Input-referred offset sigma, 30 samples (mV)
      - at most 3 at tt
-     - 1.72
+     - 1.51
      -
      -
    * - Output common mode after a 50 mV, 10 ns step of vdda, worst output (mV)
      - at most 15
-     - 3.57
-     - 3.32
-     - 4.57
+     - 3.55
+     - 3.30
+     - 4.61
    * - Differential output after a supply step, against before it (%)
      - at most 0.1
-     - 0.027
-     - 0.030
-     - 0.036
+     - 0.029
+     - 0.032
+     - 0.038
    * - Differential loop phase margin (deg)
      - at least 60
-     - 88.3
-     - 89.3
-     - 88.1
+     - 88.4
+     - 89.1
+     - 88.2
    * - Common-mode loop phase margin (deg)
      - at least 45
-     - 85.6
-     - 79.1
+     - 85.7
+     - 79.5
      - 86.2
    * - Differential loop crossover (MHz)
      -
-     - 9.2
-     - 8.1
-     - 9.9
+     - 8.9
+     - 7.9
+     - 9.6
    * - Model against transistors, settled output (mV)
      - at most 3
-     - 0.343
+     - 0.354
      - 0.275
      - 0.671
 
-The output noise from .noise on the frozen amplify phase at tt (extracted core) is 277 uV rms at gain 2 and 426 uV rms at gain 4 (``signoff sim signoff/sagwake.toml noise noise4 --corner tt``), or 138 and 107 uV referred to the input. The closed-loop bandwidth halves at gain 4 while the noise gain 1/beta doubles, so the output noise grows by about the square root of 2 and the input-referred noise falls. The settling curve at both gains is in the Curves section.
+The output noise from .noise on the frozen amplify phase at tt (leaf cells extracted) is 275 uV rms at gain 2 and 426 uV rms at gain 4 (``signoff sim signoff/sagwake.toml noise noise4 --corner tt``, the run of ``make plots``), or 137 and 106 uV referred to the input. The closed-loop bandwidth halves at gain 4 while the noise gain 1/beta doubles, so the output noise grows by about the square root of 2 and the input-referred noise falls. The settling curve at both gains is in the Curves section.
 
 Electrical characteristics
 --------------------------
 
-Every figure gives its source: extracted (the drawn OTA and CMFB extracted with capacitance, every other block from its schematic), schematic, or model. Figures marked CI are from ``signoff run signoff/sagwake.toml`` as run by ``.ci/run``. The amplify-phase figures take their operating point from a transient of the clocked stage in the same deck.
+Every figure gives its source: extracted (the six drawn leaf cells extracted with capacitance, the sequencer's standard cells from the kit's SPICE netlists, the wiring between the cells estimated), schematic, or model. Figures marked CI are from ``signoff run signoff/sagwake.toml`` as run by ``.ci/run``. The amplify-phase figures take their operating point from a transient of the clocked stage in the same deck.
 
 .. list-table::
    :header-rows: 1
@@ -216,20 +216,20 @@ Every figure gives its source: extracted (the drawn OTA and CMFB extracted with 
      - extracted, CI
    * - OTA unity-gain frequency, stage load (MHz)
      -
-     - 41.0
-     - 34.5
-     - 45.8
+     - 39.5
+     - 33.2
+     - 44.3
      - extracted, CI
    * - Differential loop phase margin (deg)
      - at least 60
-     - 86.6
-     - 88.2
-     - 86.2
+     - 86.7
+     - 87.8
+     - 86.3
      - extracted, CI
    * - Common-mode loop phase margin (deg)
      - at least 45
-     - 86.0
-     - 80.0
+     - 86.1
+     - 80.4
      - 86.5
      - extracted, CI
    * - Boost loop phase margin (deg)
@@ -240,21 +240,21 @@ Every figure gives its source: extracted (the drawn OTA and CMFB extracted with 
      - extracted, CI
    * - Stage gain
      - 1.98 to 2.02
-     - 1.9961
-     - 1.9966
-     - 1.9937
+     - 1.9960
+     - 1.9965
+     - 1.9938
      - extracted, CI
    * - Settling to 0.1 %, 0.5 V differential step (ns)
      - at most 150
-     - 66.5
-     - 83.9
-     - 60.1
+     - 129.3
+     - 124.5
+     - 128.6
      - extracted, CI
    * - Overshoot past the final value, share of the step (%)
      - at most 1 (own row)
      - 0
      - 0
-     - 0.0002
+     - 0.0003
      - extracted, CI
    * - Enable to ready, worst wake-up (ns)
      - at most 2000
@@ -264,15 +264,15 @@ Every figure gives its source: extracted (the drawn OTA and CMFB extracted with 
      - extracted, CI
    * - First output against its final value (%)
      - at most 0.1
+     - 0.00021
+     - 0.00018
      - 0.00012
-     - 0.00009
-     - 0.00010
      - extracted, CI
    * - Output common mode against vcm (mV)
      - at most 15
      - 0.58
-     - 0.40
-     - 0.39
+     - 0.47
+     - 0.42
      - extracted, CI
    * - Analog supply current, running (uA)
      - at most 300 at tt
@@ -284,63 +284,65 @@ Every figure gives its source: extracted (the drawn OTA and CMFB extracted with 
      - at most 500 at ff_hot
      -
      -
-     - 72
+     - 73
      - extracted, CI
    * - Input-referred offset sigma, 30 samples (mV)
      - at most 3 at tt
-     - 1.73
+     - 1.51
      -
      -
      - extracted, CI
    * - Output noise, closed-loop bandwidth (uV rms)
      - stretch, below 200 at tt
-     - 277 (missed)
+     - 275 (missed)
      -
      -
      - extracted, estimate from .noise, CI
    * - Output common mode after a 50 mV, 10 ns step of vdda, worst output (mV)
      - at most 15 (own row)
-     - 3.55
-     - 3.32
-     - 4.55
+     - 3.54
+     - 3.30
+     - 4.60
      - extracted, CI
    * - Differential output after a supply step, against before it (%)
      - at most 0.1 (own row)
-     - 0.014
      - 0.015
-     - 0.020
+     - 0.016
+     - 0.021
      - extracted, CI
    * - Bias within 1 % after enable (ns)
      - at most 400
-     - 284
-     - 310
-     - 272
-     - extracted core in the load, CI
+     - 293
+     - 319
+     - 282
+     - extracted, CI
    * - Model against transistors, settled output (mV)
      - at most 3
-     - 0.179
-     - 0.148
-     - 0.449
+     - 0.193
+     - 0.160
+     - 0.405
      - model and extracted, CI
    * - Gain error (%)
      -
      - -0.191
      - -0.167
      - -0.304
-     - extracted, ``make linearity``
+     - core extracted, ``make linearity`` before the leaf cells were drawn
    * - Integral nonlinearity, full scale (%)
      -
      - 0.0030
      - 0.0027
      - 0.0076
-     - extracted, ``make linearity``
+     - core extracted, ``make linearity`` before the leaf cells were drawn
+
+The settling figures at gain 2, and at gain 4 at tt and ff_hot, are the return of the output into its band after the testbench's next input edge, 115 ns into the amplify phase. That edge reaches the outputs through the drawn sampling switches, whose source and drain strips couple a to b by 3.8 fF, moves them by up to 0.30 % of the final value (1.5 mV) and is worked off 8 to 14 ns after the edge. The step itself settled in 66.5 ns at tt before the leaf cells were drawn. The output taken at the end of the phase is not moved (design review, L3).
 
 The model and the linearity record are described in the model note, the mismatch spread of the common mode and gain in the common-mode spread note, and the ranges' crossings in the crossings note. The OTA note has the operating point of every OTA device.
 
 Supply rejection
 ----------------
 
-The common-mode supply rejection is the ratio of a small signal on vdda to the change it gives in the output common mode, (outp + outn)/2. It comes from .ac on the frozen amplify phase at both gains, extracted core (``signoff sim signoff/sagwake.toml psrr psrr4 --corner tt,ss_cold,ff_hot -j 2``).
+The common-mode supply rejection is the ratio of a small signal on vdda to the change it gives in the output common mode, (outp + outn)/2. It comes from .ac on the frozen amplify phase at both gains, leaf cells extracted (tt from the run of ``make plots``, ss_cold and ff_hot from ``signoff sim signoff/sagwake.toml psrr psrr4 --corner ss_cold,ff_hot -j 2``).
 
 .. list-table::
    :header-rows: 1
@@ -358,9 +360,9 @@ The common-mode supply rejection is the ratio of a small signal on vdda to the c
      - 22.7
      - 21.1
    * - Gain 2, 1 MHz
-     - 22.6
-     - 22.5
-     - 20.8
+     - 22.4
+     - 22.3
+     - 20.5
    * - Gain 4, 10 kHz
      - 22.9
      - 22.7
@@ -370,11 +372,11 @@ The common-mode supply rejection is the ratio of a small signal on vdda to the c
      - 22.7
      - 21.1
    * - Gain 4, 1 MHz
-     - 22.6
-     - 22.5
-     - 20.8
+     - 22.4
+     - 22.3
+     - 20.5
 
-The rejection is flat from 1 kHz to about 1 MHz, is lowest near 10 MHz (19.9 dB at tt) and rises again past the common-mode loop's crossover (19 MHz at tt and gain 2, ``signoff sim signoff/sagwake.toml loop --corner tt``). Within the loop's bandwidth the loop moves vcmfb so that the sinks stay balanced against the PMOS sources as the bias follows the supply. vcmfb is coupled to the outputs only through Cc and Cs, against the sink gate capacitance, so the output common mode moves by several times that change of vcmfb, and the loop gain does not reduce it. The bias's mirror was changed to follow the supply half as much (the bias note), which raised the rejection at 10 kHz from 16.0, 16.5 and 13.8 dB at tt, ss_cold and ff_hot (the same command on the earlier bias) to the figures above. The gain setting changes only the differential connections of the network, so both gains give the same figure. The testbench has no mismatch and gives no differential figure.
+The rejection is flat from 1 kHz to about 1 MHz, is lowest near 7 MHz (19.6 dB at tt) and rises again past the common-mode loop's crossover (19 MHz at tt and gain 2, ``signoff sim signoff/sagwake.toml loop --corner tt``). Within the loop's bandwidth the loop moves vcmfb so that the sinks stay balanced against the PMOS sources as the bias follows the supply. vcmfb is coupled to the outputs only through Cc and Cs, against the sink gate capacitance, so the output common mode moves by several times that change of vcmfb, and the loop gain does not reduce it. The bias's mirror was changed to follow the supply half as much (the bias note), which raised the rejection at 10 kHz from 16.0, 16.5 and 13.8 dB at tt, ss_cold and ff_hot (the same command on the earlier bias) to the figures above. The gain setting changes only the differential connections of the network, so both gains give the same figure. The testbench has no mismatch and gives no differential figure.
 
 The .ac on the frozen amplify phase leaves out the refresh and the sampling, so the figure is that of the continuous path (the OTA, the bias and the CMFB capacitors held in phase 2). The sampled outputs under a supply step, with the refresh and the sampling in place, are given by the supply-step testbench in the CMFB note. A 50 mV step of vdda in 10 ns moves the next output's common mode by 3.3 to 4.6 mV at every corner and both gains, and the refresh works it off by about 30 % a period (``signoff run signoff/sagwake.toml``, extracted core). The differential output stays within 0.04 % of its value before the step.
 
@@ -385,7 +387,7 @@ The .ac on the frozen amplify phase leaves out the refresh and the sampling, so 
 Curves
 ------
 
-The curves are made by ``make plots`` (scripts/datasheet_plots.py) from the data of ``signoff sim signoff/sagwake.toml stage stage4 loop noise noise4 psrr psrr4 --corner tt -j 2``, extracted core, and each picture names that run.
+The curves are made by ``make plots`` (scripts/datasheet_plots.py) from the data of ``signoff sim signoff/sagwake.toml stage stage4 loop noise noise4 psrr psrr4 --corner tt -j 2``, leaf cells extracted, and each picture names that run.
 
 .. figure:: datasheet_wakeup.png
 
@@ -393,7 +395,7 @@ The curves are made by ``make plots`` (scripts/datasheet_plots.py) from the data
 
 .. figure:: datasheet_settling.png
 
-   One amplify phase of the alternating full-scale input at gain 2 (0.25 V) and gain 4 (0.125 V), and the distance of each from its final value against the 0.1 % band.
+   One amplify phase of the alternating full-scale input at gain 2 (0.25 V) and gain 4 (0.125 V), and the distance of each from its final value against the 0.1 % band. The dip at 120 ns is the testbench's next input edge, 115 ns into the phase, coupled through the open sampling switches.
 
 .. figure:: datasheet_loops.png
 
@@ -411,7 +413,7 @@ The sequencer is 26 standard cells of the kit after the stock OpenROAD flow (flo
 Layout
 ------
 
-The core is drawn by two KLayout scripts from the kit's PCells. The OTA is 56.5 by 90.4 um and the CMFB 30.2 by 18.2 um, as drawn by ``make layout``. The layout note has the floorplans and the matching.
+Every analog leaf cell is drawn by its own KLayout script from the kit's PCells (``make layout``). The OTA is 56.5 by 90.4 um, the CMFB 30.2 by 18.2 um, the capacitor array 73.0 by 69.3 um, the bias 47.9 by 100.7 um, the phase drivers 49.4 by 32.7 um and the switch 64.6 um2. The layout note has the floorplans, the matching and the pictures of all six.
 
 .. figure:: sagwake_ota_layout.png
 

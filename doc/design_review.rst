@@ -312,6 +312,20 @@ setting, the remaining leaf cells), L1 and L2 those of the review of the last la
      - The operating point is taken on the extracted OTA at the three corners and at three
        output points, with every device's vds, vdsat and the smallest margin.
      - ``make ota-op``, whose tables are in the OTA note.
+   * - L3
+     - With the switch drawn, its source and drain strips couple a to b by 3.8 fF. The stage
+       testbench changes its input 115 ns into each amplify phase, and the step reaches the
+       outputs through the open sampling switches onto the Cf and Cx plates, which sit on the
+       outputs in phase 2. The output moves by up to 0.30 % of its final value and is back
+       within the 0.1 % band 8 to 14 ns after the edge, so the settling figure at gain 2 rose
+       from 66.5 to 129.3 ns at tt.
+     - low
+     - Not changed. The output taken at the end of the phase is not moved, the coupling is
+       that of the fingers themselves (about 0.12 fF per um of width), and the settling rows
+       hold at every corner at both gains (145.9 ns at gain 4 at ss_cold, where the step
+       itself still sets the figure). A series pair with a clamp to vcm in each sampling
+       switch would remove it at twice the sampling resistance and more load on p1d.
+     - settling and settling_gain4 at every corner in CI, on every leaf cell extracted.
    * - M1
      - Between refreshes the CMFB capacitors and the sink gates on vcmfb (about 3 pF of gate
        area) form a divider, so a change of the vcmfb that balances the OTA reaches the output
@@ -340,8 +354,9 @@ setting, the remaining leaf cells), L1 and L2 those of the review of the last la
        error from the OTA's finite gain doubles, so the gain-4 gain at that crossing was
        expected near its 1 % limit.
      - medium
-     - Not mended yet. The gain-4 gain at ff_hot_low is 3.9561 against 3.96 (``make
-       crossings``, stage4, extracted core), listed in signoff/pending. It was 3.9598 before
+     - Not mended yet. The gain-4 gain at ff_hot_low is 3.9556 against 3.96 (``make
+       crossings``, stage4, every leaf cell extracted; 3.9561 with the core alone), listed in
+       signoff/pending. It was 3.9598 before
        the bias change of M1, which keeps the current up as the supply falls. Three attempts on the
        bias current (G1 and the crossings note) show that more current lowers this gain and
        less current loses the gain-4 settling at ss_cold. The fix left is a lower vdsat in the

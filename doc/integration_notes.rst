@@ -64,6 +64,29 @@ A first fix held vcmfb at vss through an NMOS (1/0.5 um) gated by pwr_enb. That 
 schematics but failed again with the extracted core, and its leakage at 85 C cost 7 mV of
 output common mode (design review, B4). It was removed. The testbenches that run the whole
 stage (stage, offset, powerdown, wake_spread and cmfb_step; wake_spread is now part of
-offset) now ramp vdda, vddd and vcm from 0 V over 10 ns and start their transient there with ``uic``, which is a real power-up and
-needs no operating point. The sequencer's flops are cleared by en, which is low at 0 s. The
+offset) now ramp vdda, vddd and vcm from 0 V over 10 ns and start their transient there with
+``uic``, which is a real power-up and needs no operating point. The sequencer's flops are cleared by en, which is low at 0 s. The
 stage testbench then ran at the three corners with the extracted core.
+
+Run time with every leaf cell extracted
+---------------------------------------
+
+With the switch, the array, the bias and the phase drivers extracted as well as the core,
+``signoff run signoff/sagwake.toml`` took 33.7 min and 197 core-minutes on this machine
+(against 21.3 min and 144 core-minutes with the core alone), which would have put CI past its
+30 minutes. The extracted switch has four PMOS devices where the schematic has one, the bias
+and the phase drivers are split into their drawn fingers, and each cell brings a few hundred
+coupling capacitors. Three testbench settings were changed, each checked against the earlier
+setting on the extracted stage at tt:
+
+- The stage testbenches (stage, stage4, mode, offset, supply_step, supply_step4 and the model's
+  transistor run) take steps of 4 ns at most instead of 2 ns. The stage testbench gave the
+  same gain and ready time, settle_ns 129.32 against 129.30 ns and the first output's error
+  0.00021 against 0.00022 %, at 12 % less run time.
+- The operating-point transient of the amplify-phase testbenches (ota_ac, loop, loop4, noise,
+  psrr, boost_loop and the model's OTA run) takes steps of 2 ns at most instead of 1 ns. ota_ac
+  gave the same gain and unity-gain frequency to the digits printed, at 21 % less run time.
+- The phase drivers' testbench takes steps of 100 ps at most instead of 20 ps (the phase note).
+
+``make check`` runs the six cells' own configurations one after another beside the stage's,
+and prints their reports after it.

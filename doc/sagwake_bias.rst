@@ -199,7 +199,7 @@ clean-clone CI of that issue, against 284, 310 and 273 ns before).
 
 benches/blocks/bias_pd.sp (bench bias_pd) holds pwr_en low and gives the bias and the core supplies of their own. The phases are held in p1 with pre low, the outputs are reset to vcm through rppd and the OTA inputs sit at vss. The currents are averaged from 1.5 to 3 us of a transient that starts from the power-down operating point.
 
-settle_ns and ramp_error_pct below are from `signoff run signoff/sagwake.toml`, with the OTA and CMFB extracted in the load. The power-down currents are from the schematics, run with `signoff sim signoff/sagwake.toml bias_pd --schematic --corner tt,ss_cold,ff_hot`.
+settle_ns and ramp_error_pct below are from `signoff run signoff/sagwake.toml` as CI runs it, with the bias drawn and extracted and the OTA and CMFB extracted in the load. The power-down currents are from the schematics, run with `signoff sim signoff/sagwake.toml bias_pd --schematic --corner tt,ss_cold,ff_hot`.
 
 .. list-table::
    :header-rows: 1
@@ -211,14 +211,14 @@ settle_ns and ramp_error_pct below are from `signoff run signoff/sagwake.toml`, 
      - ff_hot
    * - settle_ns
      - 400 max
-     - 284
-     - 310
-     - 272
+     - 293
+     - 319
+     - 282
    * - ramp_error_pct
      - 1 max
      - 0
      - 0
-     - 0
+     - 0.00001
    * - bias power-down current (nA)
      - 
      - 1.46
@@ -230,7 +230,7 @@ settle_ns and ramp_error_pct below are from `signoff run signoff/sagwake.toml`, 
      - 0.003
      - 31.1
 
-The settle_ns and ramp_error_pct figures in this table were taken with the wire-load estimates still in the schematic. Without them, bias_start read 283.1 ns and 0 % at tt in the whole-stage configuration (``signoff sim signoff/sagwake.toml bias_start --corner tt``), and ss_cold and ff_hot were not rerun there.
+Before the bias was drawn, with its wire-load estimates in the schematic, the same run gave 284, 310 and 272 ns. The drawn bias's wiring adds 9 to 10 ns.
 
 The bias and core together draw 75 nA at ff_hot when powered down, against the stage's limit of 500 nA (powerdown_current).
 

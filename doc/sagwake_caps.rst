@@ -122,7 +122,7 @@ Checks
    * - LU.b and wide-metal spaces (scripts/layout_rules.py)
      - 0 violations
 
-Every check above and the row passed in that run. The planted fault (tests/faults/caps_unit_on_cf.patch, one A unit typed B so that a Cs+ unit lands on fp) was caught by LVS and failed the row at 33.3 % in a scratch copy of the project. The fault check inside this project needs ``make layout`` to build sagwake_caps.
+Every check above and the row passed in that run. The planted fault (tests/faults/caps_unit_on_cf.patch, one A unit typed B so that a Cs+ unit lands on fp) was caught by LVS and failed the row at 33.3 % in a scratch copy of the project, and the configuration's fault check catches it by LVS in CI.
 
 The extraction gives each top plate the following wiring capacitance to the bottom plates (fF, from the extracted netlist). Each unit of a side carries the same wiring, so the ratios hold. The coupling of a top plate to the other side's bottom plates is about 0.03 fF for each pair of side-adjacent p and n units, through the grid.
 

@@ -87,7 +87,7 @@ The figures are from the schematic, made by bench ``switch_ron`` (benches/blocks
      - 12.4
      - 16.2
 
-The budget for the on-resistance at vcm is 5 kohm at every corner. With the 0.4 pF that one switch sees, that settles to 0.01 % in 18 ns, a tenth of a phase. The peak of 4.1 kohm at ss_cold gives a time constant of 1.6 ns with 0.4 pF, well inside the 150 ns settling window. The pedestal is common to both sides. With bottom-plate sampling the top-plate switch opens first, so the charge from the sampling switch is to first order independent of the signal.
+The plan allows 20 kohm at vcm, where such switches cost about 9 degrees of phase margin. The budget held by the cell's row is 5 kohm at every corner, with which the 0.4 pF that one switch sees settles to 0.01 % in 18 ns, a tenth of a phase. The peak of 4.1 kohm at ss_cold gives a time constant of 1.6 ns with 0.4 pF, well inside the 150 ns settling window. The pedestal is common to both sides. With bottom-plate sampling the top-plate switch opens first, so the charge from the sampling switch is to first order independent of the signal.
 
 Layout
 ------

@@ -12,7 +12,7 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), os.pardir, "benches"))
 from measure import MeasureError, crossings, first_after, read_table, settle_time, value_at  # noqa: E402
 
-VIEWS = {"schematic": "schematic", "extracted": "extracted core"}
+VIEWS = {"schematic": "schematic", "extracted": "leaf cells extracted"}
 STAGE = ["v(outp)", "v(outn)", "v(phi2)", "v(en)", "v(ready)"]
 SWEEP = (1e3, 2e9)  # loop.sp and noise.sp
 SUPPLY_SWEEP = (1e3, 1e8)  # psrr_body.inc

@@ -1,6 +1,6 @@
 # sagwake
 
-sagwake is a duty-cycled, fully differential switched-capacitor amplifier with a gain of 2 or 4, for the current-sense channel of a power-management chip on IHP SG13G2. It is powered down between conversions and gives a valid output within 2 us of enable. A folded-cascode OTA with a PMOS input pair and regulated NMOS cascodes amplifies in a flip-around stage (eight capacitor units a side, bottom-plate sampling), and a Senderowicz switched-capacitor CMFB, whose capacitors are precharged at wake-up, holds the output common mode through every sink of the OTA. A beta-multiplier bias on rppd with a start-up branch, transmission-gate switches, a cap_cmim gain array and a SystemVerilog wake-up sequencer complete the stage. It runs from 1.08 to 1.32 V over -20 to 85 C on sg13_lv devices and drives 1 pF per side. The core (sagwake_ota and sagwake_cmfb) is drawn by script, and every testbench simulates its extraction.
+sagwake is a duty-cycled, fully differential switched-capacitor amplifier with a gain of 2 or 4, for the current-sense channel of a power-management chip on IHP SG13G2. It is powered down between conversions and gives a valid output within 2 us of enable. A folded-cascode OTA with a PMOS input pair and regulated NMOS cascodes amplifies in a flip-around stage (eight capacitor units a side, bottom-plate sampling), and a Senderowicz switched-capacitor CMFB, whose capacitors are precharged at wake-up, holds the output common mode through every sink of the OTA. A beta-multiplier bias on rppd with a start-up branch, transmission-gate switches, a cap_cmim gain array and a SystemVerilog wake-up sequencer complete the stage. It runs from 1.08 to 1.32 V over -20 to 85 C on sg13_lv devices and drives 1 pF per side. Every analog leaf cell (the OTA, the CMFB, the switch, the capacitor array, the bias and the phase drivers) is drawn by script, and every testbench simulates their extractions, with only the wiring between the cells estimated.
 
 ```
                phi1, phi2 (2 MHz)                  en, rst_n, gain4
@@ -25,32 +25,34 @@ In phase 1 the OTA inputs are pulled to vss, the outputs are reset to vcm, and t
 
 ## Results
 
-Figures from `signoff run signoff/sagwake.toml` at the three corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C, wcs passives) and ff_hot (1.32 V, 85 C, bcs passives), as `.ci/run` runs it on a clean clone of the common-mode change (the same figures came from a local run of that tree). Every figure is from the extracted core (sagwake_ota and sagwake_cmfb, capacitance only) with the bias, switches, capacitor array, phase drivers and sequencer from their schematics, except the model's rows, which compare the real-number model with that stage. The frozen amplify-phase figures (OTA gain, phase margins, boost loop, noise) take their operating point from a transient of the clocked stage in the same deck. Each gain-4 figure (column "4") is a row of the project's own with the limit of its gain-2 row, the gain scaled. A blank gain-4 cell is a figure that does not depend on the setting or was not run at gain 4.
+Figures from `signoff run signoff/sagwake.toml` at the three corners of the specification: tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C, wcs passives) and ff_hot (1.32 V, 85 C, bcs passives), as `.ci/run` runs it on a clean clone of the leaf-cell layout change. Every figure is from the six drawn leaf cells extracted (sagwake_ota, sagwake_cmfb, sagwake_switch, sagwake_caps, sagwake_bias and sagwake_phase, capacitance only), with the sequencer's standard cells from the kit's SPICE netlists and the wiring between the cells estimated, except the model's rows, which compare the real-number model with that stage. The frozen amplify-phase figures (OTA gain, phase margins, boost loop, noise) take their operating point from a transient of the clocked stage in the same deck. Each gain-4 figure (column "4") is a row of the project's own with the limit of its gain-2 row, the gain scaled. A blank gain-4 cell is a figure that does not depend on the setting or was not run at gain 4.
 
 | Row | Limit | tt, 2 | tt, 4 | ss_cold, 2 | ss_cold, 4 | ff_hot, 2 | ff_hot, 4 |
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | OTA DC gain (dB) | at least 55 (stretch 60) | 64.1 | | 64.9 | | 61.5 | |
-| Differential loop phase margin (deg) | at least 60 | 86.6 | 88.3 | 88.2 | 89.3 | 86.2 | 88.1 |
-| Common-mode loop phase margin (deg) | at least 45 | 86.0 | 85.6 | 80.0 | 79.1 | 86.5 | 86.2 |
+| Differential loop phase margin (deg) | at least 60 | 86.7 | 88.4 | 87.8 | 89.1 | 86.3 | 88.2 |
+| Common-mode loop phase margin (deg) | at least 45 | 86.1 | 85.7 | 80.4 | 79.5 | 86.5 | 86.2 |
 | Boost loop phase margin (deg) | at least 60 (own row boost_phase_margin) | 79.7 | | 79.8 | | 79.2 | |
-| Stage gain | 1.98 to 2.02, and 3.96 to 4.04 | 1.9961 | 3.9846 | 1.9966 | 3.9864 | 1.9937 | 3.9768 |
-| Settling to 0.1%, 0.5 V differential step (ns) | at most 150 | 66.5 | 118.6 | 83.9 | 142.6 | 60.1 | 109.7 |
-| Overshoot past the final value, share of the step (%) | at most 1 (own row overshoot) | 0 | 0 | 0 | 0 | 0.0002 | 0.00001 |
+| Stage gain | 1.98 to 2.02, and 3.96 to 4.04 | 1.9960 | 3.9842 | 1.9965 | 3.9861 | 1.9938 | 3.9765 |
+| Settling to 0.1%, 0.5 V differential step (ns) | at most 150 | 129.3 | 129.8 | 124.5 | 145.9 | 128.6 | 124.9 |
+| Overshoot past the final value, share of the step (%) | at most 1 (own row overshoot) | 0 | 0 | 0 | 0 | 0.0003 | 0.00001 |
 | Enable to ready, worst wake-up (ns) | at most 2000 | 1220 | 1220 | 1221 | 1221 | 1220 | 1220 |
-| First output error against its final value (%) | at most 0.1 | 0.00012 | 0.00019 | 0.00009 | 0.00017 | 0.00010 | 0.00001 |
-| Output common-mode error (mV) | at most 15 | 0.58 | 0.58 | 0.40 | 0.38 | 0.39 | 0.39 |
-| Common-mode error of the first output, worst wake-up (mV) | at most 15 (own row wake_first_cm_error) | 0.58 | 0.58 | 0.18 | 0.18 | 0.39 | 0.39 |
-| Output common mode after a 50 mV, 10 ns step of vdda, worst output (mV) | at most 15 (own rows supply_step_cm) | 3.55 | 3.57 | 3.32 | 3.32 | 4.55 | 4.57 |
-| Differential output after a supply step, against before it (%) | at most 0.1 (own rows supply_step_differential) | 0.014 | 0.027 | 0.015 | 0.030 | 0.020 | 0.036 |
+| First output error against its final value (%) | at most 0.1 | 0.00021 | 0.00030 | 0.00018 | 0.00025 | 0.00012 | 0.00003 |
+| Output common-mode error (mV) | at most 15 | 0.58 | 0.58 | 0.47 | 0.45 | 0.42 | 0.43 |
+| Common-mode error of the first output, worst wake-up (mV) | at most 15 (own row wake_first_cm_error) | 0.58 | 0.58 | 0.15 | 0.15 | 0.42 | 0.43 |
+| Output common mode after a 50 mV, 10 ns step of vdda, worst output (mV) | at most 15 (own rows supply_step_cm) | 3.54 | 3.55 | 3.30 | 3.30 | 4.60 | 4.61 |
+| Differential output after a supply step, against before it (%) | at most 0.1 (own rows supply_step_differential) | 0.015 | 0.029 | 0.016 | 0.032 | 0.021 | 0.038 |
 | Analog supply current, running (uA) | at most 300 at tt | 233 | 233 | | | | |
-| Analog supply current, powered down (nA) | at most 500 at ff_hot | | | | | 72 | |
-| Input-referred offset sigma, 30 samples (mV) | at most 3 at tt | 1.73 | 1.72 | | | | |
-| Output noise, estimate from .noise (uV rms) | stretch, below 200 at tt (gain 2) | 277 (missed) | 426 | | | | |
-| Bias within 1% after enable (ns) | at most 400 | 284 | | 310 | | 272 | |
-| Bias error after a slow supply ramp (%) | at most 1 | 0.00002 | | 0 | | 0.00001 | |
-| Real-number model against the stage, settled differential output (mV) | at most 3 | 0.179 | 0.343 | 0.148 | 0.275 | 0.449 | 0.671 |
+| Analog supply current, powered down (nA) | at most 500 at ff_hot | | | | | 73 | |
+| Input-referred offset sigma, 30 samples (mV) | at most 3 at tt | 1.51 | 1.51 | | | | |
+| Output noise, estimate from .noise (uV rms) | stretch, below 200 at tt (gain 2) | 275 (missed) | 426 | | | | |
+| Bias within 1% after enable (ns) | at most 400 | 293 | | 319 | | 282 | |
+| Bias error after a slow supply ramp (%) | at most 1 | 0 | | 0 | | 0.00001 | |
+| Real-number model against the stage, settled differential output (mV) | at most 3 | 0.193 | 0.354 | 0.160 | 0.275 | 0.405 | 0.671 |
 
-The gain-4 noise is from `signoff sim signoff/sagwake.toml noise4 --corner tt` on the same tree, and no row gates it. Referred to the input the noise is 138 uV at gain 2 and 107 uV at gain 4, so the higher setting gives the better input resolution at a quarter of the input range. The gain-4 rows share every limit with gain 2, the gain's own scaled, and the settling at ss_cold (142.6 ns) is the figure with the least margin in the table. Three attempts at more bandwidth through the bias current are recorded in the design review (G1) and the crossings note, and the bias change of the common-mode issue (below) took it from 147.7 ns.
+The gain-4 noise is from `signoff sim signoff/sagwake.toml noise4 --corner tt` on the same tree (the run of `make plots`), and no row gates it. Referred to the input the noise is 137 uV at gain 2 and 106 uV at gain 4, so the higher setting gives the better input resolution at a quarter of the input range. The gain-4 rows share every limit with gain 2, the gain's own scaled, and the settling at ss_cold (145.9 ns) is the figure with the least margin in the table. Three attempts at more bandwidth through the bias current are recorded in the design review (G1) and the crossings note. The bias change of the common-mode issue took it from 147.7 to 142.6 ns, and the drawn leaf cells to 145.9 ns.
+
+With the switch drawn, its source and drain strips couple a to b by 3.8 fF. The stage testbench changes its input 115 ns into each amplify phase, and that step now reaches the outputs through the open sampling switches and their Cf and Cx plates, which sit on the outputs in phase 2. The output moves by up to 0.30 % of its final value (1.5 mV) 4.5 ns after the input's edge and is back within the 0.1 % band 8 to 14 ns after it, and that return is the settling figure at gain 2 and at gain 4 at tt (66.5 ns for the step alone at tt before the leaf cells were drawn). At gain 4 at ss_cold the step itself still sets the figure. The outputs that the consumer takes, at the end of the phase, are not moved.
 
 The mode testbench changes gain4 while the stage runs at alternating full-scale input: in the middle of phase 1, in the middle of phase 2, and 90 ps before two phi1 rising edges, inside the window of the g4 flop. Its rows are the project's own and hold at every corner:
 
@@ -58,24 +60,35 @@ The mode testbench changes gain4 while the stage runs at alternating full-scale 
 | --- | --- | --- | --- | --- |
 | Outputs at another gain than gain4_out reports, or at another setting than gain4 held at their phi1 edge | 0 | 0 | 0 | 0 |
 | Outputs with ready low | 0 | 0 | 0 | 0 |
-| Every output against the later outputs at its setting and input (%) | at most 0.1 | 0.00017 | 0.00016 | 0.00053 |
-| Output common mode of every output (mV) | at most 15 | 0.57 | 0.44 | 0.36 |
+| Every output against the later outputs at its setting and input (%) | at most 0.1 | 0.00055 | 0.00042 | 0.00025 |
+| Output common mode of every output (mV) | at most 15 | 0.57 | 0.49 | 0.40 |
 
-The stage testbench wakes the stage three times at gain 2: en just after a phi1 edge, en just before one, and after a 100 ns low pulse on en while running. At tt ready came 1220 ns, 780 ns and 1110 ns after en, and the first outputs were within 0.00012% of the output two amplify phases later, with their common mode within 0.58 mV of vcm. The gain-4 testbench (stage4) wakes it twice, en just after and just before a phi1 edge, with gain4 held high, and checks that gain4_out is high at every output.
+The stage testbench wakes the stage three times at gain 2: en just after a phi1 edge, en just before one, and after a 100 ns low pulse on en while running. At tt ready came 1220 ns, 780 ns and 1110 ns after en, and the first outputs were within 0.00021% of the output two amplify phases later, with their common mode within 0.58 mV of vcm. The gain-4 testbench (stage4) wakes it twice, en just after and just before a phi1 edge, with gain4 held high, and checks that gain4_out is high at every output.
 
 The project's own rows on one wake-up at full swing, judged on 30 fixed-seed mismatch samples at tt at mean plus and minus three sigma (testbench offset, which then takes the offset at zero input, same run):
 
 | Row | Limit | Mean | Sigma | Mean - 3 sigma | Mean + 3 sigma |
 | --- | --- | --- | --- | --- | --- |
-| First output's common mode against vcm (mV) | within 15 | 0.26 | 4.18 | -12.29 | 12.81 |
-| Common mode two amplify phases later (mV) | within 15 | -0.05 | 2.45 | -7.41 | 7.31 |
-| Gain from the two later amplify phases | 1.98 to 2.02 | 1.9960 | 0.00055 | 1.9944 | 1.9977 |
+| First output's common mode against vcm (mV) | within 15 | -0.85 | 4.51 | -14.39 | 12.70 |
+| Common mode two amplify phases later (mV) | within 15 | -0.74 | 2.62 | -8.60 | 7.11 |
+| Gain from the two later amplify phases | 1.98 to 2.02 | 1.9960 | 0.00043 | 1.9947 | 1.9973 |
 
-The first output's common-mode spread grew from 10.3 to 12.9 mV at three sigma when the array was split and the Cx switches were added, and is 12.8 mV after the common-mode issue. It is within its row. That issue's goal of 7.5 mV is not met and stands in signoff/pending, with seven attempts in the common-mode spread note: the spread is the bias replica's mismatch times the divider of the CMFB capacitors against the sink gates, and larger CMFB capacitors (9.5 mV at best, on the schematics) cost the gain-4 settling row at ss_cold.
+The first output's common-mode spread grew from 10.3 to 12.9 mV at three sigma when the array was split and the Cx switches were added, was 12.8 mV after the common-mode issue, and is 14.4 mV with every leaf cell extracted, on the same 30 seeds. The extraction splits the bias, the switches and the phase drivers into their drawn fingers, each with a mismatch draw of its own, so the draws of a seed fall differently, and a sigma from 30 samples is itself uncertain by about 13 %. It is within its row. That issue's goal of 7.5 mV is not met and stands in signoff/pending, with seven attempts in the common-mode spread note: the spread is the bias replica's mismatch times the divider of the CMFB capacitors against the sink gates, and larger CMFB capacitors (9.5 mV at best, on the schematics) cost the gain-4 settling row at ss_cold.
 
 The supply-step testbenches (supply_step and supply_step4) step vdda by 50 mV in 10 ns during an amplify phase and back during a later one, and judge every output after each step against vcm and against the output of the same input before the step. The bias's mirror was changed so that its current follows the supply half as much (the bias note), which took the first output after the step from 7.8 to 3.5 mV at tt. On 30 mismatch samples at tt (`make supply-step-spread`) it lies between -2.4 and 9.0 mV at three sigma, and the CMFB note has the outputs, vcmfb and vbn through the steps.
 
-Each drawn cell has its own configuration of kind analog, in which signoff runs the kit's DRC deck, LVS and the extraction, and judges one row on that cell extracted (`signoff run signoff/sagwake_ota.toml`, `signoff run signoff/sagwake_cmfb.toml`). Both pass DRC with no error and match in LVS. The drawn OTA gives 61.1 to 63.9 dB of DC gain there, and the drawn CMFB (with the OTA from its schematic) 79.7 to 85.9 deg of common-mode phase margin. The planted layout fault, a via stack left out of the CMFB script, fails LVS there. `make rules` measures LU.b and the wide-metal spaces on both cells with the project's own script, and finds no violation. The layout note (doc/layout.rst) has the floorplans and pictures.
+Each drawn cell has its own configuration of kind analog (signoff/CELL.toml), in which signoff runs the kit's DRC deck, LVS and the extraction, and judges one row on that cell extracted, with the other cells from their schematics. All six pass DRC with no error, match in LVS and end in SIGNOFF PASS in the same CI run:
+
+| Cell | Row on the cell extracted | Limit | Worst of tt, ss_cold, ff_hot |
+| --- | --- | --- | --- |
+| sagwake_ota | DC gain (dB) | at least 60 | 61.1 |
+| sagwake_cmfb | common-mode phase margin, OTA from its schematic (deg) | at least 45 | 79.7 |
+| sagwake_caps | (Cs + Cf)/Cf against 2 and 4, both sides (%) | within 0.1 | 0.0053 |
+| sagwake_switch | on-resistance at vcm (ohm) | at most 5000 | 3933 |
+| sagwake_bias | bias within 1 % after enable, OTA and CMFB from their schematics (ns) | at most 400 | 329.6 |
+| sagwake_phase | non-overlap of p1d and p2, p2f, p2s (ns) | at least 16 | 16.56 |
+
+Two planted layout faults, a via stack left out of the CMFB script and a Cs unit of the array typed as a Cf unit in its map, fail LVS in their cells' configurations. `make rules` measures LU.b and the wide-metal spaces on every drawn cell with the project's own script, and finds no violation. The layout note (doc/layout.rst) has the floorplans, pictures and areas.
 
 The same run judges the sequencer (testbench logic, the RTL and the Yosys netlist each inside the model, and both in the reset test) and its OpenROAD flow (testbench flow), each once:
 
@@ -87,7 +100,7 @@ The same run judges the sequencer (testbench logic, the RTL and the Yosys netlis
 | Setup slack, slow and fast corners, 5 % derate (ns) | at least 0 | 189.15, 189.52 |
 | Hold slack, slow and fast corners, 5 % derate (ns) | at least 0 | 0.766, 0.293 |
 
-Four planted faults are caught in the faults check of the same run: the bias's start-up capacitor returned to vdda instead of vss (bias_ramp), the feedback capacitors (Cf and Cx) sampling vcm instead of the input (model_agreement, since the block runs that set the model's parameters give the same figures with it), pre released one phi1 edge early (logic_bench), and g4 clocked on phi2 instead of phi1 (logic_bench). The fifth, in the CMFB layout, fails LVS in the CMFB's own configuration (above).
+Four planted faults are caught in the faults check of the same run: the bias's start-up capacitor returned to vdda instead of vss, in the schematic and the layout alike (bias_ramp), the feedback capacitors (Cf and Cx) sampling vcm instead of the input (model_agreement, since the block runs that set the model's parameters give the same figures with it), pre released one phi1 edge early (logic_bench), and g4 clocked on phi2 instead of phi1 (logic_bench). The two layout faults fail LVS in their cells' own configurations (above).
 
 The crossings of the ranges (temperature and supply corners, passives against transistors, split supplies) are recorded in doc/crossings.rst, and the review cases in doc/design_review.rst. The real-number model, its parameters and the linearity record are in doc/sagwake_model.rst, the sequencer's testbenches and flow in doc/sagwake_seq.rst, and the datasheet in doc/datasheet.rst. `signoff/pending` lists the missed stretch noise row and the gain-4 gain at the crossing ff_hot_low (1.08 V, 85 C), which `make crossings` records and CI does not run.
 
@@ -100,9 +113,9 @@ make stage      # builds every netlist and runs the whole stage at tt, printing 
 bash .ci/run    # installs what is missing, builds everything, runs the unit tests and sign-off
 ```
 
-The project needs the sign-off command `signoff` (read `signoff help`), xschem, ngspice, Yosys, KLayout, Magic, netgen, Icarus Verilog, Verilator (for `make model-speed` only), OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow), Python 3 with venv, and the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk). `make venv` puts NumPy, pytest, Matplotlib and KLayout's Python module in a virtual environment under build/, since the system's python3 may refuse pip. Only a last line of `SIGNOFF PASS` is signed off. All three configurations now end in `SIGNOFF PASS`. The stretch noise row is missed, and a stretch row gates nothing.
+The project needs the sign-off command `signoff` (read `signoff help`), xschem, ngspice, Yosys, KLayout, Magic, netgen, Icarus Verilog, Verilator (for `make model-speed` only), OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow), Python 3 with venv, and the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk). `make venv` puts NumPy, pytest, Matplotlib and KLayout's Python module in a virtual environment under build/, since the system's python3 may refuse pip. Only a last line of `SIGNOFF PASS` is signed off. All seven configurations now end in `SIGNOFF PASS`. The stretch noise row is missed, and a stretch row gates nothing.
 
-The test command is `make test`: it runs the unit tests of the measurement code (`make unit`), the project's own layout rule check on both drawn cells (`make rules`) and `signoff run` on every configuration in `signoff/` (`make check`). Records that CI does not run are make targets: `make crossings`, `make linearity`, `make ota-op`, `make frozen-without-dc`, `make model-speed` (the model's run time over 1 ms of conversions in Icarus and Verilator), `make supply-step-spread` (the supply step on 30 mismatch samples), `make pictures` and `make plots` (the datasheet's curves). `make flow` runs the sequencer's flow alone.
+The test command is `make test`: it runs the unit tests of the measurement code (`make unit`), the project's own layout rule check on every drawn cell (`make rules`) and `signoff run` on every configuration in `signoff/` (`make check`). Records that CI does not run are make targets: `make crossings`, `make linearity`, `make ota-op`, `make frozen-without-dc`, `make model-speed` (the model's run time over 1 ms of conversions in Icarus and Verilator), `make supply-step-spread` (the supply step on 30 mismatch samples), `make pictures` and `make plots` (the datasheet's curves). `make flow` runs the sequencer's flow alone.
 
 ## Layout of the repository
 
