@@ -75,7 +75,7 @@ The project's own rows on one wake-up at full swing, judged on 30 fixed-seed mis
 
 The first output's common-mode spread grew from 10.3 to 12.9 mV at three sigma when the array was split and the Cx switches were added, was 12.8 mV after the common-mode issue, and is 14.4 mV with every leaf cell extracted, on the same 30 seeds. The extraction splits the bias, the switches and the phase drivers into their drawn fingers, each with a mismatch draw of its own, so the draws of a seed fall differently, and a sigma from 30 samples is itself uncertain by about 13 %. It is within its row. That issue's goal of 7.5 mV is not met and stands in signoff/pending, with seven attempts in the common-mode spread note: the spread is the bias replica's mismatch times the divider of the CMFB capacitors against the sink gates, and larger CMFB capacitors (9.5 mV at best, on the schematics) cost the gain-4 settling row at ss_cold.
 
-The supply-step testbenches (supply_step and supply_step4) step vdda by 50 mV in 10 ns during an amplify phase and back during a later one, and judge every output after each step against vcm and against the output of the same input before the step. The bias's mirror was changed so that its current follows the supply half as much (the bias note), which took the first output after the step from 7.8 to 3.5 mV at tt. On 30 mismatch samples at tt (`make supply-step-spread`) it lies between -2.4 and 9.0 mV at three sigma, and the CMFB note has the outputs, vcmfb and vbn through the steps.
+The supply-step testbenches (supply_step and supply_step4) step vdda by 50 mV in 10 ns during an amplify phase and back during a later one, and judge every output after each step against vcm and against the output of the same input before the step. The bias's mirror was changed so that its current follows the supply half as much (the bias note), which took the first output after the step from 7.8 to 3.5 mV at tt. On 30 mismatch samples at tt (`make supply-step-spread`, with the core alone extracted, before the leaf cells were drawn) it lies between -2.4 and 9.0 mV at three sigma, and the CMFB note has the outputs, vcmfb and vbn through the steps.
 
 Each drawn cell has its own configuration of kind analog (signoff/CELL.toml), in which signoff runs the kit's DRC deck, LVS and the extraction, and judges one row on that cell extracted, with the other cells from their schematics. All six pass DRC with no error, match in LVS and end in SIGNOFF PASS in the same CI run:
 
