@@ -75,12 +75,11 @@ rect(NWELL, X_P - 0.31, Y_P - 0.31, X_NTAP + 1.24, Y_P + 6.31)
 STRIPS_A = [0.15] + [X_P + 0.15 + 1.02 * k for k in range(3)]
 STRIPS_B = [0.66] + [X_P + 0.66 + 1.02 * k for k in range(2)]
 X_END = X_P + 2.27 + 0.155
-for net, ys, strips in (("a", (1.3,), STRIPS_A), ("b", (6.7,), STRIPS_B)):
-    for y in ys:
-        rect(2, -0.005, y - TRACK / 2, X_END, y + TRACK / 2)
-        for x in strips:
-            via1(x, y)
-    label(2, net, X_END - 0.1, ys[0])
+for net, y, strips in (("a", 1.3, STRIPS_A), ("b", 6.7, STRIPS_B)):
+    rect(2, -0.005, y - TRACK / 2, X_END, y + TRACK / 2)
+    for x in strips:
+        via1(x, y)
+    label(2, net, X_END - 0.1, y)
 
 # GATES
 # on below the NMOS. The PMOS gates are joined by a poly bar above the active, with the pad
