@@ -225,7 +225,9 @@ setting, the remaining leaf cells), L1 and L2 those of the review of the last la
        140.5 ns, 15 % more (271 uA at tt) gave 134.7 ns but took the gain-4 gain at ff_hot_low
        from 3.9598 to 3.9536, and 6 % less met that gain (3.9621) at 153.8 ns. The current
        that helps the slow corner costs the fast, low-supply one (case M2), so the bias was
-       left as it was (the crossings note).
+       left as it was (the crossings note). With every leaf cell drawn and extracted, the
+       array's and switches' parasitics included, gain 4 settles in 145.9 ns at ss_cold
+       (``signoff run signoff/sagwake.toml`` in CI of the leaf-cell change).
      - settling_gain4, wake_first_error_gain4 and wake_first_cm_error_gain4 at every corner,
        bias_start at every corner, supply_current_gain4 at tt. The first outputs after each
        wake-up at gain 4 are within 0.00018 % and 0.57 mV in common mode.
