@@ -398,4 +398,5 @@ Unless an entry names its command, the figures in this section are from design-t
   As a stand-in for the extracted wiring, 300 fF on vbp and 150 fF on each of vbpc, vbnc and vbn added 15 to 24 ns (216, 254 and 196 ns), against 19 to 32 ns before. The nine crossings read 167 to 238 ns (ss_hot_low) with `signoff sim crossings/sagwake_crossings.toml bias_start --schematic`, against 200 to 277 ns for the earlier netlist in the same decks, and bias_ramp stayed below 0.0001 % at all of them. With the OTA's sinks later at 7/1.4 um and the OTA and CMFB extracted, bias_start read 196, 225 and 179 ns at tt, ss_cold and ff_hot (`signoff run signoff/sagwake.toml`), before the mirror change of the next entry.
 - The multiplier's current followed the supply through the drain of the mirror's output units on vbp (2.4 mV of vdda - vbp for a 50 mV step at tt). A cascode on all three units with an ideal 0.6 V gate took it to 0.2 mV, and with M2 cascoded as well to 0.1 mV. A cascode on M2 alone gave 2.0 mV. Lengthening the mirror to 10/4 um units without a cascode gave 2.1 mV, but raised Iu at the slow corner against tt. With all three units under a cascode on vbnc and 5/4 um units (R1 27.2 um), the step gave 0.30 mV at every corner and the currents matched the earlier bias at all three corners, but the start-up recovered with a longer time constant and settle_ns rose to 405 ns at ss_cold (with a kick into vbnc, which M3 then needs before it can pull vbp down). Stronger or weaker kicks and a gate from a resistor above M4 in place of vbnc did not bring it below 405 ns, and 5/6 um units took it to 511 ns. With one unit under the cascode and two on vbp it read 302 to 308 ns, and with two under the cascode 344 ns. The design keeps one (1.16 mV for the step, bias_start 310 ns at ss_cold). These were runs of bias_psr and of a scratch copy of bias_start (step copy only) on the schematics of each variant at tt, ss_cold and ff_hot, and the variants are not kept.
 - With R1, R2 and R3 drawn as segments adding up to the schematic's single bodies (four of 8 um, ten of 7.5 um and ten of 7 um), the extracted cell gave 2.9 to 3.2 % less unit current than the schematic at every corner (4.774 against 4.925 uA at tt). Each segment adds the two heads of its own contacts, 420 ohm more on R1. The segments were shortened to make up for the heads, and the schematic now draws the same segments.
+- Once the bias was simulated from its extraction, the planted fault kick_cap_to_vdda was no longer caught (``signoff run signoff/sagwake.toml``: no item of bias_ramp went from pass to fail), because its patch changed only the schematic. The patch now returns the kick capacitor to vdda in the schematic and the layout alike, which still matches in LVS and fails bias_ramp at ss_cold (99.998 %, ``signoff run signoff/sagwake_bias.toml`` on a patched copy).
 - The first bias_start run in the cell's own configuration stopped with an unknown subcircuit sagwake_ota. That configuration lists the bias alone, and the testbench took the OTA and CMFB only from the whole stage's cells. bias_start.sp now includes benches/leaf_schematics.inc, whose copies signoff drops in the whole-stage configuration.
