@@ -37,7 +37,7 @@ Ports
      - Ground of both supplies
    * - inp, inn
      - input
-     - Differential input at common mode vcm, 0.25 V differential full scale
+     - Differential input at common mode vcm, 0.25 V differential full scale, settled 32 ns before phi2 falls
    * - outp, outn
      - output
      - Differential output, 0.5 V differential full scale, 1 pF per side
@@ -52,7 +52,7 @@ Ports
      - Wake request, asynchronous to the clock
    * - rst_n
      - input
-     - Sequencer reset, active low
+     - Sequencer reset, active low. Hold rst_n or en low until vdda and vddd are within 1.08 to 1.32 V.
    * - ready
      - output
      - High from the first valid amplify phase on
@@ -66,7 +66,7 @@ Ports
 Wake-up timing
 --------------
 
-en powers the bias and the OTA through pwr_en and raises pre, which precharges the CMFB and holds phase 1. A two-flop synchroniser on the rising edge of phi1 releases pre at the second phi1 rising edge after en. ready is registered on the phi2 rising edge that starts the first amplify phase, and the first valid output must be taken at the falling edge of that phi2. A later output is valid at every phi2 falling edge while ready is high. en low or rst_n low clears every flop of the sequencer at once, drops pwr_en, pre and ready, and any low pulse on en therefore restarts the whole wake-up with precharge.
+en powers the bias and the OTA through pwr_en and raises pre, which precharges the CMFB and holds phase 1. A two-flop synchroniser on the rising edge of phi1 releases pre at the second phi1 rising edge after en. ready is registered on the phi2 rising edge that starts the first amplify phase, and the first valid output must be taken at the falling edge of that phi2. A later output is valid at every phi2 falling edge while ready is high. en low or rst_n low clears every flop of the sequencer at once, drops pwr_en, pre and ready, and any low pulse on en therefore restarts the whole wake-up with precharge. The sequencer does not watch the supplies, so a wake-up that starts during a supply ramp can raise ready before the outputs are valid.
 
 .. list-table::
    :header-rows: 1
@@ -335,7 +335,7 @@ Every figure gives its source: extracted (the six drawn leaf cells extracted wit
      - 0.0076
      - core extracted, ``make linearity`` before the leaf cells were drawn
 
-The settling figures at gain 2, and at gain 4 at tt and ff_hot, are the return of the output into its band after the testbench's next input edge, 115 ns into the amplify phase. That edge reaches the outputs through the drawn sampling switches, whose source and drain strips couple a to b by 3.8 fF, moves them by up to 0.30 % of the final value (1.5 mV) and is worked off 8 to 14 ns after the edge. The step itself settled in 66.5 ns at tt before the leaf cells were drawn. The output taken at the end of the phase is not moved (design review, L3).
+The settling figures at gain 2, and at gain 4 at tt and ff_hot, are the return of the output into its band after the testbench's next input edge, 115 ns into the amplify phase. That edge reaches the outputs through the drawn sampling switches, whose source and drain strips couple a to b by 3.8 fF, moves them by up to 0.30 % of the final value (1.5 mV) and is worked off 8 to 14 ns after the edge. The step itself settled in 66.5 ns at tt before the leaf cells were drawn. The output taken at the end of the phase is not moved by an edge that ends 32 ns or more before phi2 falls (design review, L3). The slowest return is at gain 4 at ss_cold, whose output is back in its band by its settling figure, 145.9 ns after phi2 rises and 31.4 ns after the testbench's edge begins (stage4, extracted, CI).
 
 The model and the linearity record are described in the model note, the mismatch spread of the common mode and gain in the common-mode spread note, and the ranges' crossings in the crossings note. The OTA note has the operating point of every OTA device.
 

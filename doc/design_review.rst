@@ -322,11 +322,13 @@ setting, the remaining leaf cells), L1 and L2 those of the review of the last la
        within the 0.1 % band 8 to 14 ns after the edge, so the settling figure at gain 2 rose
        from 66.5 to 129.3 ns at tt.
      - low
-     - Not changed. The output taken at the end of the phase is not moved, the coupling is
-       that of the fingers themselves (about 0.12 fF per um of width), and the settling rows
-       hold at every corner at both gains (145.9 ns at gain 4 at ss_cold, where the step
-       itself still sets the figure). A series pair with a clamp to vcm in each sampling
-       switch would remove it at twice the sampling resistance and more load on p1d.
+     - Not changed. The output taken at the end of the phase is not moved by an edge that
+       ends 32 ns or more before phi2 falls, which the datasheet asks of the input. The
+       coupling is that of the fingers themselves (about 0.12 fF per um of width), and the
+       settling rows hold at every corner at both gains (145.9 ns at gain 4 at ss_cold,
+       where the step itself still sets the figure). A series pair with a clamp to vcm in
+       each sampling switch would remove it at twice the sampling resistance and more load
+       on p1d.
      - settling and settling_gain4 at every corner in CI, on every leaf cell extracted.
    * - M1
      - Between refreshes the CMFB capacitors and the sink gates on vcmfb (about 3 pF of gate

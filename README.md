@@ -52,7 +52,7 @@ Figures from `signoff run signoff/sagwake.toml` at the three corners of the spec
 
 The gain-4 noise is from `signoff sim signoff/sagwake.toml noise4 --corner tt` on the same tree (the run of `make plots`), and no row gates it. Referred to the input the noise is 137 uV at gain 2 and 106 uV at gain 4, so the higher setting gives the better input resolution at a quarter of the input range. The gain-4 rows share every limit with gain 2, the gain's own scaled, and the settling at ss_cold (145.9 ns) is the figure with the least margin in the table. Three attempts at more bandwidth through the bias current are recorded in the design review (G1) and the crossings note. The bias change of the common-mode issue took it from 147.7 to 142.6 ns, and the drawn leaf cells to 145.9 ns.
 
-With the switch drawn, its source and drain strips couple a to b by 3.8 fF. The stage testbench changes its input 115 ns into each amplify phase, and that step now reaches the outputs through the open sampling switches and their Cf and Cx plates, which sit on the outputs in phase 2. The output moves by up to 0.30 % of its final value (1.5 mV) 4.5 ns after the input's edge and is back within the 0.1 % band 8 to 14 ns after it, and that return is the settling figure at gain 2 and at gain 4 at tt (66.5 ns for the step alone at tt before the leaf cells were drawn). At gain 4 at ss_cold the step itself still sets the figure. The outputs that the consumer takes, at the end of the phase, are not moved.
+With the switch drawn, its source and drain strips couple a to b by 3.8 fF. The stage testbench changes its input 115 ns into each amplify phase, and that step now reaches the outputs through the open sampling switches and their Cf and Cx plates, which sit on the outputs in phase 2. The output moves by up to 0.30 % of its final value (1.5 mV) 4.5 ns after the input's edge and is back within the 0.1 % band 8 to 14 ns after it, and that return is the settling figure at gain 2 and at gain 4 at tt (66.5 ns for the step alone at tt before the leaf cells were drawn). At gain 4 at ss_cold the step itself still sets the figure. The output taken at the end of the phase is not moved by an edge that ends 32 ns or more before phi2 falls (the datasheet's settling paragraph gives the bound).
 
 The mode testbench changes gain4 while the stage runs at alternating full-scale input: in the middle of phase 1, in the middle of phase 2, and 90 ps before two phi1 rising edges, inside the window of the g4 flop. Its rows are the project's own and hold at every corner:
 
